@@ -1,0 +1,23 @@
+.param t_enable=0.2u t_disable=1 t_test=1 pulse_width=20n
+
+* SUPPLIES AND BENCH CURRENT
+vdd vdd 0 {vdd}
+vddd vddd 0 {vddd}
+ibias 0 ibias pwl(0 10u {t_disable} 10u {t_disable+2n} 0)
+vtest_drive vtest_drive 0 2.0
+rtest vtest_drive vtest 100
+
+* LOGIC PINS
+vclk clk_drive 0 pulse(0 {vddd} 10n 2n 2n 29.25n 62.5n)
+rclk clk_drive clk 100
+vrst rst_drive 0 pwl(0 0 0.1u 0 0.102u {vddd})
+rrst rst_drive rst_n 100
+venable enable_drive 0 pwl(0 0 {t_enable} 0 {t_enable+2n} {vddd} {t_disable} {vddd} {t_disable+2n} 0)
+renable enable_drive enable 100
+vtestpin test_drive 0 pwl(0 0 {t_test} 0 {t_test+2n} {vddd} {t_test+1u} {vddd} {t_test+1u+2n} 0)
+rtestpin test_drive test 100
+
+* CHANNEL
+cdet in 0 10p
+vdet det in 0
+xchip vdd 0 vddd in ibias vtest out clk rst_n enable test read_done ready valid timeout kispdh

@@ -1,0 +1,118 @@
+import re
+
+import numpy as np
+import pytest
+
+from conftest import Run
+from kispdh import measure
+from kispdh.waves import MeasureError, read
+
+
+def figures(capsys, bench, folder):
+    assert measure.main([bench, str(folder)]) == 0
+    found = {}
+    for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", capsys.readouterr().out):
+        found.setdefault(name, []).append(float(value))
+    return found
+
+
+def channel_run(run, errors_mv=(3.0, -5.0, 0.0)):
+    peaks = (0.4, 2.25, 2.6)
+    for start, height, error, inject in zip((2e-6, 12e-6, 24e-6), peaks, errors_mv, (False, True, False)):
+        run.pulse(start, height, inject)
+        run.capture(start + 1.5e-6, height + error * 1e-3, height - 0.004)
+    return run
+
+
+def test_channel_counts_three_good_events(run, tmp_path, capsys):
+    found = figures(capsys, "channel", channel_run(run).write(tmp_path))
+    assert found["good_events"] == [3]
+    assert found["spurious_captures"] == [0]
+    assert found["err_out_mv"] == pytest.approx([3.0, -5.0, 0.0], abs=0.01)
+    assert found["err_hold_mv"] == pytest.approx([-4.0, -4.0, -4.0], abs=0.01)
+
+
+def test_channel_error_past_the_limit_is_not_good(run, tmp_path, capsys):
+    found = figures(capsys, "channel", channel_run(run, (3.0, -9.0, 0.0)).write(tmp_path))
+    assert found["good_events"] == [2]
+
+
+def test_channel_spurious_capture_counts_against(run, tmp_path, capsys):
+    channel_run(run)
+    run.capture(6e-6, 0.3, 0.3)
+    found = figures(capsys, "channel", run.write(tmp_path))
+    assert found["spurious_captures"] == [1]
+    assert found["good_events"] == [2]
+
+
+def test_channel_timeout_spoils_its_event(run, tmp_path, capsys):
+    channel_run(run)
+    run.signals["timeout"][run.time > 25e-6] = 1.2
+    found = figures(capsys, "channel", run.write(tmp_path))
+    assert found["good_events"] == [2]
+
+
+def test_channel_missing_event_fails(run, tmp_path, capsys):
+    run.pulse(2e-6, 0.4)
+    run.capture(3.5e-6, 0.4, 0.4)
+    assert measure.main(["channel", str(run.write(tmp_path))]) == 1
+    assert "not 3" in capsys.readouterr().err
+
+
+def test_peak_reports_each_error_with_its_sign(tmp_path, capsys):
+    run = Run(stop=60e-6)
+    heights, errors = (2.6, 0.4, 2.0, 1.0, 1.5), (1.0, -2.0, 0.5, 7.0, -7.5)
+    for index, (height, error) in enumerate(zip(heights, errors)):
+        start = 2e-6 + 11e-6 * index
+        run.pulse(start, height)
+        run.capture(start + 1.5e-6, height + error * 1e-3, height + 0.01)
+    found = figures(capsys, "peak", run.write(tmp_path))
+    assert found["err_out_mv"] == pytest.approx(list(errors), abs=0.01)
+    assert found["err_hold_mv"] == pytest.approx([10.0] * 5, abs=0.01)
+    assert found["baseline_mv"] == pytest.approx([250.0] * 5, abs=2)
+
+
+def test_peak_with_a_lost_pulse_fails(tmp_path, capsys):
+    run = Run(stop=60e-6)
+    for index, height in enumerate((2.6, 0.4, 2.0, 1.0, 1.5)):
+        run.pulse(2e-6 + 11e-6 * index, height)
+        if index != 3:
+            run.capture(3.5e-6 + 11e-6 * index, height, height)
+    assert measure.main(["peak", str(run.write(tmp_path))]) == 1
+    assert "4 captures" in capsys.readouterr().err
+
+
+def test_test_mode_held_value(run, tmp_path, capsys):
+    run.pulse(8e-6, 2.25, inject=True)
+    run.capture(9.5e-6, 2.2531, 2.248)
+    found = figures(capsys, "test", run.write(tmp_path))
+    assert found["held_v"] == pytest.approx([2.2531], abs=1e-5)
+    assert found["err_out_mv"] == pytest.approx([3.1], abs=0.01)
+
+
+def test_capture_without_sampling_fails(run, tmp_path, capsys):
+    run.pulse(8e-6, 2.25, inject=True)
+    run.signals["valid"][(run.time > 9.5e-6) & (run.time < 11e-6)] = 1.2
+    assert measure.main(["test", str(run.write(tmp_path))]) == 1
+    assert "never opened" in capsys.readouterr().err
+
+
+def test_droop_slopes_in_volts_per_millisecond(tmp_path, capsys):
+    run = Run(stop=240e-6, step=50e-9)
+    time = run.time
+    for start, level, rate in ((10e-6, 0.4, 0.02e3), (122e-6, 2.6, -0.05e3)):
+        run.pulse(start - 1.5e-6, level)
+        inside = (time >= start) & (time < start + 105e-6)
+        run.signals["valid"][inside] = 1.2
+        run.signals["out"][inside] = level + rate * (time[inside] - start)
+    found = figures(capsys, "droop", run.write(tmp_path))
+    assert found["droop_v_per_ms"] == pytest.approx([0.02, -0.05], abs=1e-4)
+
+
+def test_droop_hold_too_short_fails(tmp_path, capsys):
+    run = Run(stop=240e-6, step=50e-9)
+    for start in (10e-6, 122e-6):
+        run.pulse(start - 1.5e-6, 1.0)
+        run.signals["valid"][(run.time >= start) & (run.time < start + 50e-6)] = 1.2
+    assert measure.main(["droop", str(run.write(tmp_path))]) == 1
+    assert "lasts less" in capsys.readouterr().err
