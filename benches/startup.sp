@@ -35,6 +35,8 @@ cwire_comp ib_comp 0 20f
 cwire_base vbase 0 20f
 cwire_bl vbl 0 20f
 
+* The trapezoidal rule rings on the probe currents here, so Gear is used.
+.options method=gear reltol=1e-4
 .tran 10n 60u
 
 .control
@@ -49,35 +51,53 @@ let i_comp = i(vprobe_comp)
 let v_base = v(vbase)
 let v_bl = v(vbl)
 let half = v(level)[0] / 2
+
+* A failed meas keeps the value it had, so every event time starts at -1 and is checked.
+let missing = 0
+let t_assert = -1
+let t_release = -1
 meas tran t_assert when v(pd_in)=$&half rise=1
 meas tran t_release when v(pd_in)=$&half fall=1
+if t_assert < 0 | t_release < 0
+  let missing = missing + 1
+end
 
 * SUPPLY RAMP
 * a signal already inside the 5% band when the ramp ends counts as settled at 0
+let settle_ramp = 0
 foreach sig i_csa i_shaper i_pdh i_comp v_base v_bl
-  meas tran ramp_end_$sig find $sig at=29.5u
-  let err_$sig = abs($sig / ramp_end_$sig - 1)
-  meas tran ramp_in_$sig when err_$sig=0.05 cross=last from=0 to=29.5u
-end
-let settle_ramp = vecmax(vector(1) * 0)
-foreach sig i_csa i_shaper i_pdh i_comp v_base v_bl
-  let settle_ramp = max(settle_ramp, ramp_in_$sig - 10u)
+  meas tran final_$sig find $sig at=29.5u
+  let err_$sig = abs($sig / final_$sig - 1)
+  let ramp_$sig = -1
+  meas tran ramp_$sig when err_$sig=0.05 cross=last from=0 to=29.5u
+  if ramp_$sig < 0
+    echo ERROR: $sig never enters its 5% band after the supply ramp
+    let missing = missing + 1
+  end
+  let settle_ramp = max(settle_ramp, ramp_$sig - 10u)
 end
 
 * POWER-DOWN RELEASE
+let settle_release = 0
 foreach sig i_csa i_shaper i_pdh i_comp v_base v_bl
-  meas tran release_end_$sig find $sig at=59.5u
-  let err_$sig = abs($sig / release_end_$sig - 1)
-  meas tran release_in_$sig when err_$sig=0.05 cross=last from=$&t_assert to=59.5u
-end
-let settle_release = vecmax(vector(1) * 0)
-foreach sig i_csa i_shaper i_pdh i_comp v_base v_bl
-  let settle_release = max(settle_release, release_in_$sig - t_release)
+  meas tran final_$sig find $sig at=59.5u
+  let err_$sig = abs($sig / final_$sig - 1)
+  let release_$sig = -1
+  meas tran release_$sig when err_$sig=0.05 cross=last from=$&t_release to=59.5u
+  if release_$sig < 0
+    echo ERROR: $sig is not powered down or never returns to its 5% band
+    let missing = missing + 1
+  end
+  let settle_release = max(settle_release, release_$sig - t_release)
 end
 
-let settle_ramp_us = settle_ramp * 1e6
-let settle_release_us = settle_release * 1e6
-let settle_us = max(settle_ramp_us, settle_release_us)
-print settle_ramp_us settle_release_us settle_us
+if missing > 0
+  echo ERROR: $&missing events missing, no figure printed
+else
+  let settle_ramp_us = settle_ramp * 1e6
+  let settle_release_us = settle_release * 1e6
+  let settle_us = max(settle_ramp_us, settle_release_us)
+  print settle_ramp_us settle_release_us settle_us
+end
 .endc
 .end

@@ -116,3 +116,22 @@ def test_droop_hold_too_short_fails(tmp_path, capsys):
         run.signals["valid"][(run.time >= start) & (run.time < start + 50e-6)] = 1.2
     assert measure.main(["droop", str(run.write(tmp_path))]) == 1
     assert "lasts less" in capsys.readouterr().err
+
+
+def test_discarded_pulse_then_a_held_one(run, tmp_path, capsys):
+    run.pulse(5.4e-6, 2.6)
+    run.pulse(14.5e-6, 1.5)
+    run.capture(16e-6, 1.503, 1.49)
+    found = figures(capsys, "discard", run.write(tmp_path))
+    assert found["wrong_captures"] == [0]
+    assert found["good_events"] == [1]
+
+
+def test_pulse_captured_during_settle_is_wrong(run, tmp_path, capsys):
+    run.pulse(5.4e-6, 2.6)
+    run.capture(7.8e-6, 1.8, 1.8)
+    run.pulse(14.5e-6, 1.5)
+    run.capture(16e-6, 1.5, 1.5)
+    found = figures(capsys, "discard", run.write(tmp_path))
+    assert found["wrong_captures"] == [1]
+    assert found["good_events"] == [1]

@@ -1,0 +1,152 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by readers who had only the specification and the plan, and
+then read again for a second set of cases. Each finding below is a failing case worked through the plan. The
+table keeps the case, its severity, what changed, and the bench or run that would show the case if it came back.
+Results quoted in the last column name their run. All simulated figures here come from the schematic.
+
+Serious findings
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The CSA was reset only in WAKE. Its PMOS feedback resistor recovers at about 0.25 V/ms, so a few captures
+       step its output past the folded-cascode swing and the test charge is half lost.
+     - serious
+     - RESET closes the baseline switch and the CSA reset, and SETTLE releases them as after WAKE.
+     - channel bench (three events in a row) and peak bench (six captures in a row), every corner.
+   * - R2
+     - At ss_cold the tail of a 2.6 V pulse was still above VBL when S6 opened after a 32-cycle RESET, so the
+       loop charged onto it and the comparator reported a false peak.
+     - serious
+     - The reset sequence clamps the tail, and SETTLE (64 cycles) follows every RESET.
+     - peak bench: each small peak follows a large one at re-arm, and spurious captures fail the run.
+   * - R3
+     - A shared VBASE and VBL string put the 4.6 pC reset dump of the hold capacitor onto VBASE, which the shaper
+       amplifies, so a pulse after re-arm read up to 85 mV low.
+     - serious
+     - VBASE and VBL come from separate mirror legs and rppd resistors, each decoupled.
+     - peak bench prints the shaper baseline before each pulse (``baseline_mv``).
+   * - R4
+     - ARMED closed S2 on the edge that opened S6, with the OTA output at VBL or a rail. Charge sharing pulled Vg
+       down, M1 charged the hold and the comparator fired at every re-arm.
+     - serious
+     - Switch sets change break-before-make one cycle apart, and the OTA output is parked at vdd through S2 and
+       S5 whenever the hold is neither written nor read. ARMED only opens S5, then S6.
+     - channel and peak benches count spurious captures against their events.
+   * - R5
+     - The hold refresh was gated by a comparator state 2 to 3 cycles old and could fall in TRACK, resetting a
+       pulse being tracked or the held peak.
+     - serious
+     - Refresh only in ARMED, with S5 and S6 closed together for 2 cycles, the count restarted on each entry to
+       ARMED, and a comparator rise within 8 cycles after a refresh sent through RESET without ``valid``.
+     - refresh bench, a pulse timed into a refresh at tt, run outside CI (``make refresh-case``).
+   * - R6
+     - M1 leakage raises a low hold and S6 leakage lowers a high one, so one mid-scale hold can read near zero
+       droop while either end exceeds 0.1 V/ms.
+     - serious
+     - The droop bench holds 0.4 V and 2.6 V and prints both slopes.
+     - droop bench, at 85 C at every process corner.
+   * - R7
+     - About 60 long transients at 5 minutes each need 300 core-minutes, more than CI has.
+     - serious
+     - One budget of 100 core-minutes, benches that simulate only what they measure, and circuit faults aimed at
+       short benches.
+     - the CI time that the README states.
+   * - R8
+     - The injector returned to vss at RESET entry, so the shaper clipped at its low rail for 8 to 10 us and a
+       small pulse right after re-arm was lost.
+     - serious
+     - The injector returns while the CSA reset and the baseline switch are closed.
+     - channel bench: the large pulse comes right after the test read.
+
+Minor findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The test-mode budget used the whole 4% window and left out the PDH error change and the CSA charge loss.
+     - minor
+     - ``vtest`` is 2.0 V, the budget is 71.5 mV of the 90 mV window, and the CSA charge loss is bounded at 3%.
+     - test bench over corners and 16 mismatch samples, and the spread goal.
+   * - M2
+     - In WRITE the OTA output sits near vdd - |Vth|, where its gain falls.
+     - minor
+     - A0 of at least 2000 for outputs from 0.4 V to vdd - 0.3 V at every corner, with 1.5 mV carried.
+     - peak bench at 0.4 V, the largest Eq. (4) residual.
+   * - M3
+     - R1 and R2 of the shaper give 130 to 180 electrons, not under 100.
+     - minor
+     - 200 electrons carried and C1 of at least 1 pF.
+     - enc bench, every corner.
+   * - M4
+     - The wake budget counted the bias ahead of WAKE.
+     - minor
+     - Restated from the state table, about 8.6 us.
+     - wake bench, every corner.
+   * - M5
+     - The WRITE loop is least stable at the smallest M1 current, and the READ follower must also be stable with
+       the ADC switch open.
+     - minor
+     - The stability bench adds 50 nA and 16 uA in M1 and the open-switch case.
+     - stability bench.
+   * - M6
+     - The sequencer draws nothing in d_cosim.
+     - minor
+     - The judged figure is the transistor channel on both supplies and leaves at least 0.3 mW for the logic.
+     - power bench.
+   * - M7
+     - A pile-up in the 4 cycles after the comparator fell could open S1 while M1 still charged the hold.
+     - minor
+     - The quiet count restarts when the comparator rises again.
+     - sequencer RTL (TRACK state); the sequencer's own bench is not built yet and is on the pending list.
+   * - M8
+     - The peak bench set neither the start voltage of the 5 pF nor when its switch closes.
+     - minor
+     - The 5 pF is precharged to the far end of the range and sampled from 0.5 to 2 us into READ.
+     - peak bench.
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A pulse that peaks during SETTLE, while S5 and S6 are closed, leaves the shaper near 1.9 V and falling when
+       the channel arms. The loop charges the hold to that level and the capture is presented about 0.8 V low,
+       because the 8-cycle rejection applied only after a refresh.
+     - serious
+     - The rejection applies on every entry to ARMED as well as after a refresh. The test injection steps 12
+       cycles after S5 opens, after that window.
+     - settle bench, every corner (rows ``settle_pulse_discarded`` and ``settle_pulse_recovery``).
+   * - S2
+     - A test request raised while the channel is already armed, past the injection cycle, was never served,
+       because ARMED stepped the injector only 8 cycles after entry.
+     - serious
+     - A request latched in ARMED after the injection cycle forces a refresh, and the injector steps 12 cycles
+       after S5 reopens.
+     - channel bench, whose test request comes 1.8 us after re-arm; the sequencer's own bench is not built yet.
