@@ -3,6 +3,9 @@ kispdh droop: a 0.4 V and a 2.6 V hold, each read for 100 us
 .include $ROOT/benches/mcu.spice
 .include $ROOT/benches/pins.spice
 
+* The clock stops during each hold, where the sequencer only waits for read_done, to save time points.
+.param clock_cycles=200 t_resume=113u resume_cycles=192
+
 * DETECTOR PULSES
 ilow 0 det pulse(0 {15f/(pulse_width+2n)} 8.5u 2n 2n {pulse_width} 1)
 ihigh 0 det pulse(0 {235f/(pulse_width+2n)} 121u 2n 2n {pulse_width} 1)
@@ -16,9 +19,11 @@ rdone done_drive read_done 100
 
 .control
 set num_threads=1
+* XSPICE bridges would cut trtol to 1 and triple the time points
+set xtrtol=7
 save i(vdet) v(xchip.inj) v(xchip.xanalog.shaper_out) v(xchip.xanalog.xpdh.hold) v(out) v(adc) v(valid)
 + v(xmcu.sample) v(timeout)
-tran 5n 225.5u 0 50n
+tran 5n 225.5u 0 100n
 let det = i(vdet)
 let inj = v(xchip.inj)
 let shaper = v(xchip.xanalog.shaper_out)

@@ -1,5 +1,5 @@
 .subckt kispdh_mcu vdd vss clk valid out adc vpre read_done
-.model mcu_in adc_bridge(in_low={0.35*vddd} in_high={0.65*vddd} rise_delay=0.1n fall_delay=0.1n)
+.model mcu_in adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=0.1n fall_delay=0.1n)
 .model mcu_switch dac_bridge(out_low=0 out_high={vdd} t_rise=2n t_fall=2n)
 .model mcu_pin dac_bridge(out_low=0 out_high={vddd} t_rise=2n t_fall=2n)
 .model mcu_flop d_dff(clk_delay=0.2n set_delay=0.2n reset_delay=0.2n rise_delay=0.2n fall_delay=0.2n)

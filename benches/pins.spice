@@ -1,14 +1,17 @@
 .param t_enable=0.2u t_disable=1 t_test=1 pulse_width=20n
+.param clock_cycles=1e9 t_resume=1 resume_cycles=1
 
 * SUPPLIES AND BENCH CURRENT
-vdd vdd 0 {vdd}
+vdd vdd 0 pwl(0 0 50n {vdd})
 vddd vddd 0 {vddd}
 ibias 0 ibias pwl(0 10u {t_disable} 10u {t_disable+2n} 0)
 vtest_drive vtest_drive 0 2.0
 rtest vtest_drive vtest 100
 
 * LOGIC PINS
-vclk clk_drive 0 pulse(0 {vddd} 10n 2n 2n 29.25n 62.5n)
+* A bench that waits on a long hold may stop the clock after clock_cycles and resume it at t_resume.
+vclk clk_drive clk_resumed pulse(0 {vddd} 10n 2n 2n 29.25n 62.5n {clock_cycles})
+vclk_resumed clk_resumed 0 pulse(0 {vddd} {t_resume+10n} 2n 2n 29.25n 62.5n {resume_cycles})
 rclk clk_drive clk 100
 vrst rst_drive 0 pwl(0 0 0.1u 0 0.102u {vddd})
 rrst rst_drive rst_n 100

@@ -2,7 +2,7 @@ kispdh wake: the earliest pulse after enable that is held within 8 mV, by bisect
 .include $ROOT/spice/kispdh.spice
 .include $ROOT/benches/mcu.spice
 .include $ROOT/benches/pins.spice
-.param t_pulse=12.2u
+.param t_pulse=9.2u
 
 * DETECTOR PULSE
 * 80 fC gives a peak near 1.05 V
@@ -14,20 +14,22 @@ vpre vpre 0 2.6
 
 .control
 set num_threads=1
+* XSPICE bridges would cut trtol to 1 and triple the time points
+set xtrtol=7
 save v(valid) v(xmcu.sample) v(adc) v(xchip.xanalog.shaper_out)
 
 * BISECTION
-* The first trial, 12 us after enable, must hold its pulse; each later one halves the interval.
+* The first trial, 9 us after enable, must hold its pulse; each later one halves the interval.
 let enabled = 0.2e-6
-let early = 5.2e-6
-let late = 12.2e-6
+let early = 6.2e-6
+let late = 9.2e-6
 let arrival = late
 let wake = 0
 let trial = 0
-while trial < 9
+while trial < 7
   alterparam t_pulse = $&arrival
   reset
-  let stop = arrival + 5e-6
+  let stop = arrival + 4.5e-6
   tran 5n $&stop 0 20n
   let held = 0
   if vecmax(v(valid)) > 0.55
@@ -41,7 +43,7 @@ while trial < 9
   end
   if trial = 0
     if held = 0
-      echo "Error: a pulse 12 us after enable was not held within 8 mV"
+      echo "Error: a pulse 9 us after enable was not held within 8 mV"
     end
   end
   if held = 1

@@ -141,7 +141,23 @@ def droop(waves, expected=2, settle=2e-6, span=100e-6):
         print(f"droop_v_per_ms = {rate * 1e-3:.5f}")
 
 
-BENCHES = {"channel": channel, "peak": peak, "test": test, "droop": droop}
+def discard(waves, late_pulses=1):
+    """A pulse that the channel must discard, then late_pulses that it must hold."""
+    starts, found = captures(waves)
+    first, spurious = _assign(starts, found)
+    if len(starts) != 1 + late_pulses:
+        raise MeasureError(f"the bench made {len(starts)} pulses, not {1 + late_pulses}")
+    wrong = len(spurious) + sum(abs(capture.err_out_mv) > LIMIT_MV for capture in first.values())
+    for capture in first.values():
+        _describe(capture, "capture")
+    if starts[0] not in first:
+        print(f"pulse at {starts[0] * 1e6:.3f} us: discarded")
+    good = sum(start in first and abs(first[start].err_out_mv) <= LIMIT_MV for start in starts[1:])
+    print(f"wrong_captures = {wrong}")
+    print(f"good_events = {good}")
+
+
+BENCHES = {"channel": channel, "peak": peak, "test": test, "droop": droop, "discard": discard}
 SIGNALS = ["det", "inj", "shaper", "hold", "out", "adc", "valid", "sample", "timeout"]
 
 

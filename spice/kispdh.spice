@@ -63,8 +63,10 @@ xw_inj2 inj_hb vss cparasitic c=20f
 xanalog vdd vss vddd in ibias vtest out pd csa_rst bl s1 s2 s3 s4 s5 s6 inj peak kispdh_analog
 
 * SEQUENCER
-* The bridges stand for the standard cells at the sequencer's pins, with their edges into a small load.
-.model seq_in adc_bridge(in_low={0.35*vddd} in_high={0.65*vddd} rise_delay=0.1n fall_delay=0.1n)
+* The bridges stand for the standard cells at the sequencer's pins, with their edges into a small load. The
+* input bridges have one threshold, because a level between two thresholds reaches Icarus as x, and 0 to x to 1
+* clocks a flip-flop twice.
+.model seq_in adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=0.1n fall_delay=0.1n)
 .model seq_out dac_bridge(out_low=0 out_high={vddd} t_rise=0.3n t_fall=0.3n)
 .model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/kispdh_sequencer.vvp"]
 ain [clk rst_n enable test read_done peak] [d_clk d_rst_n d_enable d_test d_read_done d_peak] seq_in
