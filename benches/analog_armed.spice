@@ -24,4 +24,5 @@ xa vdd 0 vddd in ibias vtest out pd csa_rst bl s1 s2 s3 s4 s5 s6 inj peak kispdh
 + v(xa.xcsa.rf1)={vdd-0.6} v(xa.xcsa.rf2)={vdd-0.6} v(xa.xcsa.rf3)={vdd-0.6} v(xa.xcsa.rf4)={vdd-0.6}
 + v(xa.xcsa.rf5)={vdd-0.6} v(xa.xcsa.rf6)={vdd-0.6} v(xa.xcsa.rf7)={vdd-0.6} v(xa.xcsa.rf8)={vdd-0.6}
 + v(xa.xcsa.rf9)={vdd-0.6} v(xa.xcsa.rf10)={vdd-0.6} v(xa.xcsa.rf11)={vdd-0.6}
-.options noopiter
+* A 1 TOhm shunt on every node lets gmin stepping find the armed operating point; it leaks 3 pA at most.
+.options noopiter rshunt=1e12

@@ -2,7 +2,7 @@ kispdh channel: wake, a small pulse, a test injection requested while armed, a l
 .include $ROOT/spice/kispdh.spice
 .include $ROOT/benches/mcu.spice
 .include $ROOT/benches/pins.spice
-.param t_small=8.5u t_test=20u t_large=31.5u
+.param t_small=8.5u t_test=20u t_large=32.5u
 .param q_small=15f q_large=230f
 
 * DETECTOR PULSES
@@ -19,7 +19,7 @@ set num_threads=1
 set xtrtol=7
 save i(vdet) v(xchip.inj) v(xchip.xanalog.shaper_out) v(xchip.xanalog.xpdh.hold) v(out) v(adc) v(valid)
 + v(xmcu.sample) v(timeout) v(ready)
-tran 5n 36.5u 0 20n
+tran 5n 37.5u 0 20n
 let det = i(vdet)
 let inj = v(xchip.inj)
 let shaper = v(xchip.xanalog.shaper_out)

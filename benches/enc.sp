@@ -2,6 +2,9 @@ kispdh enc: charge gain from .tran and ENC from .noise, with the analog channel 
 .include $ROOT/spice/kispdh.spice
 .include $ROOT/benches/analog_armed.spice
 
+* KLU breaks .noise, so this bench keeps the default sparse solver.
+.options sparse
+
 * DETECTOR, 10 FC IN 20 NS
 iq 0 in dc 0 ac 1 pwl(0 0 2u 0 2.001u 0.5u 2.020u 0.5u 2.021u 0)
 

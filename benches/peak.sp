@@ -2,17 +2,24 @@ kispdh peak: held-peak error at 2.6, 0.4, 2.0, 1.0 and 1.5 V, each small peak ri
 .include $ROOT/spice/kispdh.spice
 .include $ROOT/benches/mcu.spice
 .include $ROOT/benches/pins.spice
-.param q_cal=100f q1=0 q2=0 q3=0 q4=0 q5=0
 
 * DETECTOR PULSES
-* The calibration run has only the 100 fC pulse, 0.35 us after the baseline switch opens, and the charges
-* of the five pulses come from its gain.
-icalibrate 0 det pulse(0 {q_cal/(pulse_width+2n)} 4.8u 2n 2n {pulse_width} 1)
-ipulse1 0 det pulse(0 {q1/(pulse_width+2n)} 8.5u 2n 2n {pulse_width} 1)
-ipulse2 0 det pulse(0 {q2/(pulse_width+2n)} 19.5u 2n 2n {pulse_width} 1)
-ipulse3 0 det pulse(0 {q3/(pulse_width+2n)} 30.5u 2n 2n {pulse_width} 1)
-ipulse4 0 det pulse(0 {q4/(pulse_width+2n)} 41.5u 2n 2n {pulse_width} 1)
-ipulse5 0 det pulse(0 {q5/(pulse_width+2n)} 52.5u 2n 2n {pulse_width} 1)
+* The 100 fC calibration pulse enters 0.35 us after the baseline switch opens, before the channel arms,
+* through a source of its own. The five pulses are unit shapes scaled by DC sources in fC, which the
+* control block sets from the calibration gain while the run is stopped, so that one run does both.
+icalibrate 0 in pulse(0 {100f/(pulse_width+2n)} 4.8u 2n 2n {pulse_width} 1)
+vshape1 shape1 0 pulse(0 1 8.5u 2n 2n {pulse_width} 1)
+vshape2 shape2 0 pulse(0 1 19.5u 2n 2n {pulse_width} 1)
+vshape3 shape3 0 pulse(0 1 30.5u 2n 2n {pulse_width} 1)
+vshape4 shape4 0 pulse(0 1 41.5u 2n 2n {pulse_width} 1)
+vshape5 shape5 0 pulse(0 1 52.5u 2n 2n {pulse_width} 1)
+vq1 q1 0 0
+vq2 q2 0 0
+vq3 q3 0 0
+vq4 q4 0 0
+vq5 q5 0 0
+bpulses 0 det i = {1f/(pulse_width+2n)} * (v(q1)*v(shape1) + v(q2)*v(shape2) + v(q3)*v(shape3)
++ + v(q4)*v(shape4) + v(q5)*v(shape5))
 
 * MICROCONTROLLER
 * the ADC capacitor starts each read from the far end of the range
@@ -24,31 +31,31 @@ set num_threads=1
 * XSPICE bridges would cut trtol to 1 and triple the time points
 set xtrtol=7
 
-* CALIBRATION
-save v(xchip.xanalog.shaper_out)
-tran 5n 7u 0 20n
-meas tran cal_base avg v(xchip.xanalog.shaper_out) from=4.6u to=4.78u
-meas tran cal_top max v(xchip.xanalog.shaper_out) from=4.8u to=7u
-let gain = (cal_top - cal_base) / 100e-15
-let charge_gain_mv_per_fc = gain * 1e-12
-print charge_gain_mv_per_fc
-let q = (2.6 - cal_base) / gain
-alterparam q1 = $&q
-let q = (0.4 - cal_base) / gain
-alterparam q2 = $&q
-let q = (2.0 - cal_base) / gain
-alterparam q3 = $&q
-let q = (1.0 - cal_base) / gain
-alterparam q4 = $&q
-let q = (1.5 - cal_base) / gain
-alterparam q5 = $&q
-alterparam q_cal = 0
-reset
-
-* FIVE PULSES
 save i(vdet) v(xchip.inj) v(xchip.xanalog.shaper_out) v(xchip.xanalog.xpdh.hold) v(out) v(adc) v(valid)
 + v(xmcu.sample) v(timeout)
+
+* CALIBRATION
+stop when time > 7u
 tran 5n 56.5u 0 20n
+meas tran cal_base avg v(xchip.xanalog.shaper_out) from=4.6u to=4.78u
+meas tran cal_top max v(xchip.xanalog.shaper_out) from=4.8u to=7u
+let gain = (cal_top - cal_base) / 100
+let charge_gain_mv_per_fc = 1e3 * gain
+print charge_gain_mv_per_fc
+let q = (2.6 - cal_base) / gain
+alter vq1 dc=$&q
+let q = (0.4 - cal_base) / gain
+alter vq2 dc=$&q
+let q = (2.0 - cal_base) / gain
+alter vq3 dc=$&q
+let q = (1.0 - cal_base) / gain
+alter vq4 dc=$&q
+let q = (1.5 - cal_base) / gain
+alter vq5 dc=$&q
+
+* FIVE PULSES
+delete all
+resume
 let det = i(vdet)
 let inj = v(xchip.inj)
 let shaper = v(xchip.xanalog.shaper_out)

@@ -1,10 +1,10 @@
-.param t_enable=0.2u t_disable=1 t_test=1 pulse_width=20n
+.param t_enable=0.2u t_disable=1 enable_period=10 t_bias_off=1 t_test=1 pulse_width=20n
 .param clock_cycles=1e9 t_resume=1 resume_cycles=1
 
 * SUPPLIES AND BENCH CURRENT
 vdd vdd 0 pwl(0 0 50n {vdd})
 vddd vddd 0 {vddd}
-ibias 0 ibias pwl(0 10u {t_disable} 10u {t_disable+2n} 0)
+ibias 0 ibias pwl(0 10u {t_bias_off} 10u {t_bias_off+2n} 0)
 vtest_drive vtest_drive 0 2.0
 rtest vtest_drive vtest 100
 
@@ -15,7 +15,7 @@ vclk_resumed clk_resumed 0 pulse(0 {vddd} {t_resume+10n} 2n 2n 29.25n 62.5n {res
 rclk clk_drive clk 100
 vrst rst_drive 0 pwl(0 0 0.1u 0 0.102u {vddd})
 rrst rst_drive rst_n 100
-venable enable_drive 0 pwl(0 0 {t_enable} 0 {t_enable+2n} {vddd} {t_disable} {vddd} {t_disable+2n} 0)
+venable enable_drive 0 pulse(0 {vddd} {t_enable} 2n 2n {t_disable-t_enable-2n} {enable_period})
 renable enable_drive enable 100
 vtestpin test_drive 0 pwl(0 0 {t_test} 0 {t_test+2n} {vddd} {t_test+1u} {vddd} {t_test+1u+2n} 0)
 rtestpin test_drive test 100

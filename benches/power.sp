@@ -2,7 +2,7 @@ kispdh power: supply current while armed, then powered down
 .include $ROOT/spice/kispdh.spice
 .include $ROOT/benches/mcu.spice
 .include $ROOT/benches/pins.spice
-.param t_disable=12u
+.param t_disable=12u t_bias_off=12u
 
 * MICROCONTROLLER
 idle 0 det 0

@@ -15,7 +15,7 @@ set num_threads=1
 set xtrtol=7
 save i(vdet) v(xchip.inj) v(xchip.xanalog.shaper_out) v(xchip.xanalog.xpdh.hold) v(out) v(adc) v(valid)
 + v(xmcu.sample) v(timeout)
-tran 5n 12u 0 20n
+tran 5n 13u 0 20n
 let det = i(vdet)
 let inj = v(xchip.inj)
 let shaper = v(xchip.xanalog.shaper_out)

@@ -1,12 +1,16 @@
-kispdh wake: the earliest pulse after enable that is held within 8 mV, by bisection of its arrival
+kispdh wake: the earliest pulse after power-down release that is held within 8 mV, by bisection of its arrival
 .include $ROOT/spice/kispdh.spice
 .include $ROOT/benches/mcu.spice
 .include $ROOT/benches/pins.spice
-.param t_pulse=9.2u
 
-* DETECTOR PULSE
-* 80 fC gives a peak near 1.05 V
-ipulse 0 det pulse(0 {80f/(pulse_width+2n)} {t_pulse} 2n 2n {pulse_width} 1)
+* TRIALS
+* enable rises every 15 us and falls 12.5 us later, so each trial starts from 2.5 us of power-down. One
+* 80 fC pulse per trial (a peak near 1.05 V) arrives at the time that the arrival source holds, which the
+* control block moves between trials while the run is stopped.
+.param t_disable=12.7u enable_period=15u
+varrival arrival 0 8.9u
+bpulse 0 det i = {80f/(pulse_width+2n)} * max(0, min(1, min((time - v(arrival))/2n,
++ (v(arrival) + pulse_width + 2n - time)/2n)))
 
 * MICROCONTROLLER
 xmcu vdd 0 clk valid out adc vpre read_done kispdh_mcu
@@ -19,41 +23,53 @@ set xtrtol=7
 save v(valid) v(xmcu.sample) v(adc) v(xchip.xanalog.shaper_out)
 
 * BISECTION
-* The first trial, 9 us after enable, must hold its pulse; each later one halves the interval.
-let enabled = 0.2e-6
-let early = 6.2e-6
-let late = 9.2e-6
-let arrival = late
+* Arrivals count from enable. The first trial, 8.7 us after enable, must hold its pulse; each later one
+* halves the interval between the latest arrival that failed and the earliest that held.
+let early = 6.7e-6
+let late = 8.7e-6
+let offset = late
 let wake = 0
 let trial = 0
-while trial < 7
-  alterparam t_pulse = $&arrival
-  reset
-  let stop = arrival + 4.5e-6
-  tran 5n $&stop 0 20n
+let start = 0.2e-6
+let finish = 12.6e-6
+stop when time > $&finish
+tran 5n 90u 0 20n
+while trial < 6
   let held = 0
-  if vecmax(v(valid)) > 0.55
-    meas tran valid_at when v(valid)=0.55 rise=1
-    meas tran sampled_at when v(xmcu.sample)=1.5 fall=1
-    meas tran sampled find v(adc) at=$&sampled_at
-    meas tran top max v(xchip.xanalog.shaper_out) from=$&arrival to=$&valid_at
-    if abs(sampled - top) <= 8e-3
-      let held = 1
+  let arrived = start + offset
+  meas tran valid_top max v(valid) from=$&arrived to=$&finish
+  if valid_top > 0.55
+    meas tran valid_at when v(valid)=0.55 rise=1 td=$&arrived
+    meas tran sample_top max v(xmcu.sample) from=$&valid_at to=$&finish
+    if sample_top > 1.5
+      meas tran sampled_at when v(xmcu.sample)=1.5 fall=1 td=$&valid_at
+      meas tran sampled find v(adc) at=$&sampled_at
+      meas tran top max v(xchip.xanalog.shaper_out) from=$&arrived to=$&valid_at
+      if abs(sampled - top) <= 8e-3
+        let held = 1
+      end
     end
   end
   if trial = 0
     if held = 0
-      echo "Error: a pulse 9 us after enable was not held within 8 mV"
+      echo "Error: a pulse 8.7 us after enable was not held within 8 mV"
     end
   end
   if held = 1
-    let late = arrival
-    let wake = valid_at - enabled
+    let late = offset
+    let wake = valid_at - start
   else
-    let early = arrival
+    let early = offset
   end
-  let arrival = (early + late) / 2
+  let offset = (early + late) / 2
   let trial = trial + 1
+  let start = start + 15e-6
+  let finish = finish + 15e-6
+  let next_arrival = start + offset
+  alter varrival dc=$&next_arrival
+  delete all
+  stop when time > $&finish
+  resume
 end
 let wake_us = wake * 1e6
 print wake_us

@@ -3,8 +3,6 @@ import dataclasses
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from . import events as ev
 from .waves import MeasureError, read
 
@@ -125,7 +123,7 @@ def test(waves):
 
 
 def droop(waves, expected=2, settle=2e-6, span=100e-6):
-    starts, found = captures(waves, sampled=False)
+    starts, found = captures(waves)
     first, spurious = _assign(starts, found)
     if len(starts) != expected or len(first) != expected or spurious:
         raise MeasureError(f"{len(starts)} pulses gave {len(first)} holds and {len(spurious)} spurious captures")
@@ -136,7 +134,9 @@ def droop(waves, expected=2, settle=2e-6, span=100e-6):
         window = (capture.start + settle, capture.start + settle + span)
         level = ev.value_at(waves.time, waves["out"], window[0])
         rate = ev.slope(waves.time, waves["out"], *window)
-        print(f"hold at {capture.start * 1e6:.3f} us: out {level:.4f} V, shaper peak {capture.peak:.4f} V")
+        _describe(capture, "hold")
+        print(f"err_out_mv = {capture.err_out_mv:.4f}")
+        print(f"err_hold_mv = {capture.err_hold_mv:.4f}")
         print(f"held_v = {level:.4f}")
         print(f"droop_v_per_ms = {rate * 1e-3:.5f}")
 

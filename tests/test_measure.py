@@ -102,17 +102,21 @@ def test_droop_slopes_in_volts_per_millisecond(tmp_path, capsys):
     time = run.time
     for start, level, rate in ((10e-6, 0.4, 0.02e3), (122e-6, 2.6, -0.05e3)):
         run.pulse(start - 1.5e-6, level)
+        run.capture(start, level + 0.001, level - 0.002)
         inside = (time >= start) & (time < start + 105e-6)
         run.signals["valid"][inside] = 1.2
         run.signals["out"][inside] = level + rate * (time[inside] - start)
     found = figures(capsys, "droop", run.write(tmp_path))
     assert found["droop_v_per_ms"] == pytest.approx([0.02, -0.05], abs=1e-4)
+    assert found["err_out_mv"] == pytest.approx([1.0, 1.0], abs=0.01)
+    assert found["err_hold_mv"] == pytest.approx([-2.0, -2.0], abs=0.01)
 
 
 def test_droop_hold_too_short_fails(tmp_path, capsys):
     run = Run(stop=240e-6, step=50e-9)
     for start in (10e-6, 122e-6):
         run.pulse(start - 1.5e-6, 1.0)
+        run.capture(start, 1.0, 1.0)
         run.signals["valid"][(run.time >= start) & (run.time < start + 50e-6)] = 1.2
     assert measure.main(["droop", str(run.write(tmp_path))]) == 1
     assert "lasts less" in capsys.readouterr().err
