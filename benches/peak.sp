@@ -4,15 +4,15 @@ kispdh peak: held-peak error at 2.6, 0.4, 2.0, 1.0 and 1.5 V, each small peak ri
 .include $ROOT/benches/pins.spice
 
 * DETECTOR PULSES
-* The 100 fC calibration pulse enters 0.35 us after the baseline switch opens, before the channel arms,
-* through a source of its own. The five pulses are unit shapes scaled by DC sources in fC, which the
-* control block sets from the calibration gain while the run is stopped, so that one run does both.
-icalibrate 0 in pulse(0 {100f/(pulse_width+2n)} 4.8u 2n 2n {pulse_width} 1)
-vshape1 shape1 0 pulse(0 1 8.5u 2n 2n {pulse_width} 1)
-vshape2 shape2 0 pulse(0 1 19.5u 2n 2n {pulse_width} 1)
-vshape3 shape3 0 pulse(0 1 30.5u 2n 2n {pulse_width} 1)
-vshape4 shape4 0 pulse(0 1 41.5u 2n 2n {pulse_width} 1)
-vshape5 shape5 0 pulse(0 1 52.5u 2n 2n {pulse_width} 1)
+* The first capture is a 100 fC calibration pulse, and its RESET clears the CSA before the five pulses.
+* They are unit shapes scaled by DC sources in fC, which the control block sets from the calibration gain
+* while the run is stopped, so that one run does both.
+icalibrate 0 det pulse(0 {100f/(pulse_width+2n)} 8.5u 2n 2n {pulse_width} 1)
+vshape1 shape1 0 pulse(0 1 19.5u 2n 2n {pulse_width} 1)
+vshape2 shape2 0 pulse(0 1 30.5u 2n 2n {pulse_width} 1)
+vshape3 shape3 0 pulse(0 1 41.5u 2n 2n {pulse_width} 1)
+vshape4 shape4 0 pulse(0 1 52.5u 2n 2n {pulse_width} 1)
+vshape5 shape5 0 pulse(0 1 63.5u 2n 2n {pulse_width} 1)
 vq1 q1 0 0
 vq2 q2 0 0
 vq3 q3 0 0
@@ -24,7 +24,8 @@ bpulses 0 det i = {1f/(pulse_width+2n)} * (v(q1)*v(shape1) + v(q2)*v(shape2) + v
 * MICROCONTROLLER
 * the ADC capacitor starts each read from the far end of the range
 xmcu vdd 0 clk valid out adc vpre read_done kispdh_mcu
-vpre vpre 0 pwl(0 0.4 16u 0.4 16.01u 2.6 27u 2.6 27.01u 0.4 38u 0.4 38.01u 2.6 49u 2.6 49.01u 0.4)
+vpre vpre 0 pwl(0 2.6 16u 2.6 16.01u 0.4 27u 0.4 27.01u 2.6 38u 2.6 38.01u 0.4 49u 0.4 49.01u 2.6
++ 60u 2.6 60.01u 0.4)
 
 .control
 set num_threads=1
@@ -35,10 +36,10 @@ save i(vdet) v(xchip.inj) v(xchip.xanalog.shaper_out) v(xchip.xanalog.xpdh.hold)
 + v(xmcu.sample) v(timeout)
 
 * CALIBRATION
-stop when time > 7u
-tran 5n 56.5u 0 20n
-meas tran cal_base avg v(xchip.xanalog.shaper_out) from=4.6u to=4.78u
-meas tran cal_top max v(xchip.xanalog.shaper_out) from=4.8u to=7u
+stop when time > 11.5u
+tran 5n 67.5u 0 20n
+meas tran cal_base avg v(xchip.xanalog.shaper_out) from=8.2u to=8.48u
+meas tran cal_top max v(xchip.xanalog.shaper_out) from=8.5u to=11.5u
 let gain = (cal_top - cal_base) / 100
 let charge_gain_mv_per_fc = 1e3 * gain
 print charge_gain_mv_per_fc

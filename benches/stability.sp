@@ -112,10 +112,16 @@ foreach level 0.4 2.6
     let loop = response/(1 - response)
     let loop_db = db(loop)
     let loop_ph = 180/pi*cph(loop)
-    meas ac write_fc when loop_db=0 fall=1
-    meas ac write_ph find loop_ph at=write_fc
-    let pdh_write_pm_deg = 180 + write_ph - 360*floor((180 + write_ph)/360)
     echo "write loop at $level V and $current in M1:"
+    * A loop whose gain starts below 1 has no crossover, and its margin is printed as 0.
+    if loop_db[0] > 0
+      meas ac write_fc when loop_db=0 fall=1
+      meas ac write_ph find loop_ph at=write_fc
+      let pdh_write_pm_deg = 180 + write_ph - 360*floor((180 + write_ph)/360)
+    else
+      echo "the loop gain stays below 1 from 1 kHz up"
+      let pdh_write_pm_deg = 0
+    end
     print pdh_write_pm_deg
   end
 end
@@ -139,10 +145,15 @@ foreach gate $supply_high 0
     let loop = response/(1 - response)
     let loop_db = db(loop)
     let loop_ph = 180/pi*cph(loop)
-    meas ac read_fc when loop_db=0 fall=1
-    meas ac read_ph find loop_ph at=read_fc
-    let pdh_read_pm_deg = 180 + read_ph - 360*floor((180 + read_ph)/360)
     echo "read follower at $level V, ADC switch gate at $gate V:"
+    if loop_db[0] > 0
+      meas ac read_fc when loop_db=0 fall=1
+      meas ac read_ph find loop_ph at=read_fc
+      let pdh_read_pm_deg = 180 + read_ph - 360*floor((180 + read_ph)/360)
+    else
+      echo "the loop gain stays below 1 from 1 kHz up"
+      let pdh_read_pm_deg = 0
+    end
     print pdh_read_pm_deg
   end
 end

@@ -49,7 +49,9 @@ Serious findings
      - serious
      - Refresh only in ARMED, with S5 and S6 closed together for 2 cycles, the count restarted on each entry to
        ARMED, and a comparator rise within 8 cycles after a refresh sent through RESET without ``valid``.
-     - refresh bench, a pulse timed into a refresh at tt, run outside CI (``make refresh-case``).
+     - refresh bench, a pulse timed into a refresh at tt, run outside CI (``make refresh-case``). Last run: the
+       pulse that starts at 71.30 us, 0.15 us before the refresh, is discarded without ``valid``, and the next
+       pulse is held 0.0 mV from its shaper peak (schematic, tt).
    * - R6
      - M1 leakage raises a low hold and S6 leakage lowers a high one, so one mid-scale hold can read near zero
        droop while either end exceeds 0.1 V/ms.
@@ -142,7 +144,10 @@ Second reading
      - serious
      - The rejection applies on every entry to ARMED as well as after a refresh. The test injection steps 12
        cycles after S5 opens, after that window.
-     - settle bench, every corner (rows ``settle_pulse_discarded`` and ``settle_pulse_recovery``).
+     - settle bench, every corner (rows ``settle_pulse_discarded`` and ``settle_pulse_recovery``). The case held
+       for the plan: with the rejection applied only after a refresh, the settle bench at tt presented a capture
+       of 1.877 V against a 2.590 V shaper peak. With the fix the pulse is discarded and the next one is held
+       4.5 mV low at tt (``signoff sim signoff/kispdh.toml settle --corner tt``, schematic).
    * - S2
      - A test request raised while the channel is already armed, past the injection cycle, was never served,
        because ARMED stepped the injector only 8 cycles after entry.

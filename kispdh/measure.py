@@ -96,13 +96,17 @@ def channel(waves, expected=3):
     print(f"good_events = {good - len(spurious)}")
 
 
-def peak(waves, expected=5):
+def peak(waves, expected=5, calibration=1):
+    """The first pulses calibrate the charge gain; the rest are judged."""
     starts, found = captures(waves)
     first, spurious = _assign(starts, found)
-    if len(starts) != expected or len(first) != expected or spurious:
+    wanted = expected + calibration
+    if len(starts) != wanted or len(first) != wanted or spurious:
         raise MeasureError(f"{len(starts)} pulses gave {len(first)} captures and {len(spurious)} spurious ones, "
-                           f"where {expected} pulses and captures were expected")
-    for index, start in enumerate(starts):
+                           f"where {wanted} pulses and captures were expected")
+    for start in starts[:calibration]:
+        _describe(first[start], "calibration")
+    for index, start in enumerate(starts[calibration:]):
         baseline = ev.mean(waves.time, waves["shaper"], start - 0.3e-6, start - 0.02e-6)
         print(f"baseline_mv = {baseline * 1e3:.3f}")
         _describe(first[start], f"pulse {index + 1}")
