@@ -55,3 +55,81 @@ The first channel run took 16 s of CPU for each simulated microsecond. XSPICE cu
 the 16 MHz clock restarts the time step at every edge. Keeping trtol at 7 (``set xtrtol=7``), reltol at 1e-3 and the
 KLU solver brought it to about 5 s/us on the same circuit. The droop bench also stops the clock while it waits on
 each 100 us hold, because the sequencer only waits for ``read_done`` there.
+
+Bias noise mirrored into the CSA
+--------------------------------
+
+The noise of the CSA's ``ibias`` diode was mirrored 26 times into the input-branch current sink and made up 49% of
+the output noise (577 electrons at tt). The sink gate now has a 5 pF, 220 MOhm filter made of five long PMOS
+devices, preset through the reset switch so that it is charged at wake. That brought the CSA and shaper alone to
+397 electrons at tt.
+
+Cascode bias noise
+------------------
+
+Noise on the NMOS cascode gate of the CSA reached the input through the low output resistance of the short input
+device and made up 16% of the noise. The cascode gate now comes from two stacked wide diodes.
+
+Baseline clamp below ground
+---------------------------
+
+With C1 first in the shaper input, the C1-R1 node swings 1.2 V below VBASE on a full-scale step, which would
+forward-bias the junction of a clamp switch to VBASE. R1 now sits on the CSA side, and the baseline switch bypasses
+R1 and shorts C2, so that VBASE is only the OTA's non-inverting input.
+
+Baseline after wake
+-------------------
+
+The PMOS feedback resistor of the CSA is a GOhm RC line, whose inner nodes floated in power-down and took tens of
+microseconds to settle, which moved the shaper baseline by 36 mV at the first capture. Every inner node of the
+line and of the bias filter is now preset through the reset switch, and the replica current that biases the line
+was raised to 1.2 uA so that it settles within WAKE.
+
+Calibration pulse piled up on the CSA
+-------------------------------------
+
+The first peak bench calibrated its charge gain on a 100 fC pulse during SETTLE, after the CSA reset had opened. The
+CSA kept that 0.5 V step until the next reset, so the 2.6 V pulse that followed ran out of output swing and the
+shaper peaked at 0.28 V. The calibration pulse is now the bench's first capture, whose RESET clears the CSA, as the
+R1 review finding requires for every capture.
+
+PDH input pair out of headroom
+------------------------------
+
+At ss_cold the NMOS input pair of the PDH OTA went into triode at a 2.6 V input, because its PMOS loads were too
+narrow, and the held error reached -21 mV. Widening the loads to 16 um fixed it.
+
+Input gm doubled at the crossover
+---------------------------------
+
+With both input pairs on, the OTA's gm doubled in the crossover region, so the WRITE phase margin and the tracking
+lag could not both be met. A current switch now moves the PMOS tail current to the NMOS pair above about 1.4 V.
+
+Floating tail nodes after READ entry
+------------------------------------
+
+After the current switch went in, the NMOS tail nodes floated at READ entry and moved the hold by 4.6 mV at a 0.4 V
+peak. Keepers of 0.5 uA on those nodes fixed it.
+
+Source booster on at cold
+-------------------------
+
+The output source booster of the PDH OTA was partly on at cold because its threshold margin was thin, which left
+15 deg of WRITE phase margin at ff and -40 C. A half-size copy and a 2 uA threshold fixed it.
+
+Slow comparator fall
+--------------------
+
+Miller coupling onto the comparator's mirror node gave a 157 ns fall delay. A cascode on that node fixed it.
+
+Splitter headroom
+-----------------
+
+The current source of the tail splitter had 0.15 V of headroom at ss_cold. It now has a low-Vdsat reference of its
+own.
+
+Duplicate instance names
+------------------------
+
+Two instances of the PDH core shared one name, and xschem netlisted only one. The drafting script that wrote the
+schematic text now refuses duplicate names, and every netlist is compared device by device with the intended list.

@@ -83,7 +83,7 @@ C {lab_pin.sym} 340 270 0 0 {name=l37 lab=na}
 C {lab_pin.sym} 340 330 0 0 {name=l38 lab=nsa}
 C {lab_pin.sym} 300 300 0 0 {name=l39 lab=hold}
 C {lab_pin.sym} 340 300 0 0 {name=l40 lab=vss}
-T {NMOS pair half, weak inversion} 360 340 0 0 0.15 0.15 {}
+T {NMOS pair half, weak inversion at 3.75 uA} 360 340 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 640 300 0 0 {name=MNA2 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 270 0 0 {name=l41 lab=na}
 C {lab_pin.sym} 660 330 0 0 {name=l42 lab=nsa}
@@ -105,25 +105,24 @@ T {common-centroid half} 1320 340 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1600 300 0 0 {name=RDN w=0.5u l=3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 270 0 0 {name=l53 lab=nsa}
 C {lab_pin.sym} 1600 330 0 0 {name=l54 lab=nsb}
-T {light degeneration, gm near 110 uS} 1640 340 0 0 0.15 0.15 {}
+T {light degeneration 1.6 kohm} 1640 340 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1920 300 0 0 {name=MTPA l=2u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1940 270 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 1940 330 0 0 {name=l56 lab=psa}
 C {lab_pin.sym} 1900 300 0 0 {name=l57 lab=pbias}
 C {lab_pin.sym} 1940 300 0 0 {name=l58 lab=vdd}
-T {split tail 5 uA} 1960 340 0 0 0.15 0.15 {}
+T {split tail 7.5 uA} 1960 340 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2240 300 0 0 {name=MTPB l=2u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2260 270 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} 2260 330 0 0 {name=l60 lab=psb}
 C {lab_pin.sym} 2220 300 0 0 {name=l61 lab=pbias}
 C {lab_pin.sym} 2260 300 0 0 {name=l62 lab=vdd}
-T {split tail 5 uA} 2280 340 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MPA1 l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l63 lab=psa}
 C {lab_pin.sym} 20 630 0 0 {name=l64 lab=pa}
 C {lab_pin.sym} -20 600 0 0 {name=l65 lab=hold}
 C {lab_pin.sym} 20 600 0 0 {name=l66 lab=vdd}
-T {PMOS pair half, weak inversion} 40 640 0 0 0.15 0.15 {}
+T {PMOS pair half, weak inversion at 3.75 uA} 40 640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 600 0 0 {name=MPA2 l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 570 0 0 {name=l67 lab=psa}
 C {lab_pin.sym} 340 630 0 0 {name=l68 lab=pa}
@@ -142,10 +141,10 @@ C {lab_pin.sym} 980 630 0 0 {name=l76 lab=pb}
 C {lab_pin.sym} 940 600 0 0 {name=l77 lab=inn}
 C {lab_pin.sym} 980 600 0 0 {name=l78 lab=vdd}
 T {common-centroid half} 1000 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1280 600 0 0 {name=RDP w=0.5u l=6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1280 600 0 0 {name=RDP w=0.5u l=3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1280 570 0 0 {name=l79 lab=psa}
 C {lab_pin.sym} 1280 630 0 0 {name=l80 lab=psb}
-T {light degeneration, gm near 110 uS} 1320 640 0 0 0.15 0.15 {}
+T {light degeneration 1.6 kohm} 1320 640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 600 0 0 {name=MVR1 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 570 0 0 {name=l81 lab=vdd}
 C {lab_pin.sym} 1620 630 0 0 {name=l82 lab=vsw}
@@ -157,7 +156,7 @@ C {lab_pin.sym} 1940 570 0 0 {name=l85 lab=vsw}
 C {lab_pin.sym} 1940 630 0 0 {name=l86 lab=vm}
 C {lab_pin.sym} 1900 600 0 0 {name=l87 lab=vsw}
 C {lab_pin.sym} 1940 600 0 0 {name=l88 lab=vss}
-T {two diodes set the crossover near 1.4 V} 1960 640 0 0 0.15 0.15 {}
+T {two diodes put the crossover near 1.4 V} 1960 640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2240 600 0 0 {name=MVR3 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2260 570 0 0 {name=l89 lab=vm}
 C {lab_pin.sym} 2260 630 0 0 {name=l90 lab=vss}
@@ -302,7 +301,7 @@ C {lab_pin.sym} 2260 1470 0 0 {name=l185 lab=vbp}
 C {lab_pin.sym} 2260 1530 0 0 {name=l186 lab=vss}
 C {lab_pin.sym} 2220 1500 0 0 {name=l187 lab=vbp}
 C {lab_pin.sym} 2260 1500 0 0 {name=l188 lab=vss}
-T {sets x near 1.2 V} 2280 1540 0 0 0.15 0.15 {}
+T {sets x near 1.4 V} 2280 1540 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1800 0 0 {name=MSN l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 0 {name=l189 lab=gp}
 C {lab_pin.sym} 20 1830 0 0 {name=l190 lab=x}
@@ -321,47 +320,47 @@ C {lab_pin.sym} 660 1830 0 0 {name=l198 lab=vss}
 C {lab_pin.sym} 620 1800 0 0 {name=l199 lab=pd}
 C {lab_pin.sym} 660 1800 0 0 {name=l200 lab=vss}
 T {power-down park} 680 1840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 1800 0 0 {name=MSN2 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 1800 0 0 {name=MSN2 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 1770 0 0 {name=l201 lab=gbp}
 C {lab_pin.sym} 980 1830 0 0 {name=l202 lab=x}
 C {lab_pin.sym} 940 1800 0 0 {name=l203 lab=vbn}
 C {lab_pin.sym} 980 1800 0 0 {name=l204 lab=vss}
-T {quarter copy of MSN for the source booster} 1000 1840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1280 1800 0 0 {name=MSP2 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {half copy of MSN for the source booster} 1000 1840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1280 1800 0 0 {name=MSP2 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 1770 0 0 {name=l205 lab=x}
 C {lab_pin.sym} 1300 1830 0 0 {name=l206 lab=gb}
 C {lab_pin.sym} 1260 1800 0 0 {name=l207 lab=vbp}
 C {lab_pin.sym} 1300 1800 0 0 {name=l208 lab=x}
-T {quarter copy of MSP for the sink booster} 1320 1840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1800 0 0 {name=MTHN l=2.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {half copy of MSP for the sink booster} 1320 1840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1800 0 0 {name=MTHN l=2u w=0.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1770 0 0 {name=l209 lab=gb}
 C {lab_pin.sym} 1620 1830 0 0 {name=l210 lab=vss}
 C {lab_pin.sym} 1580 1800 0 0 {name=l211 lab=ibias}
 C {lab_pin.sym} 1620 1800 0 0 {name=l212 lab=vss}
-T {threshold 0.6 uA, booster off below it} 1640 1840 0 0 0.15 0.15 {}
+T {threshold 2 uA, booster off below it} 1640 1840 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1920 1800 0 0 {name=MDBN l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 1770 0 0 {name=l213 lab=gb}
 C {lab_pin.sym} 1940 1830 0 0 {name=l214 lab=vss}
 C {lab_pin.sym} 1900 1800 0 0 {name=l215 lab=gb}
 C {lab_pin.sym} 1940 1800 0 0 {name=l216 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2240 1800 0 0 {name=MNB l=0.5u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2240 1800 0 0 {name=MNB l=0.5u w=7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2260 1770 0 0 {name=l217 lab=ota}
 C {lab_pin.sym} 2260 1830 0 0 {name=l218 lab=vss}
 C {lab_pin.sym} 2220 1800 0 0 {name=l219 lab=gb}
 C {lab_pin.sym} 2260 1800 0 0 {name=l220 lab=vss}
 T {sink booster, class AB above threshold} 2280 1840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2100 0 0 {name=MTHP l=2.5u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2100 0 0 {name=MTHP l=2u w=3.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2070 0 0 {name=l221 lab=vdd}
 C {lab_pin.sym} 20 2130 0 0 {name=l222 lab=gbp}
 C {lab_pin.sym} -20 2100 0 0 {name=l223 lab=pbias}
 C {lab_pin.sym} 20 2100 0 0 {name=l224 lab=vdd}
-T {threshold 0.6 uA} 40 2140 0 0 0.15 0.15 {}
+T {threshold 2 uA} 40 2140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 2100 0 0 {name=MDBP l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 2070 0 0 {name=l225 lab=vdd}
 C {lab_pin.sym} 340 2130 0 0 {name=l226 lab=gbp}
 C {lab_pin.sym} 300 2100 0 0 {name=l227 lab=gbp}
 C {lab_pin.sym} 340 2100 0 0 {name=l228 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 2100 0 0 {name=MPB l=0.5u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 2100 0 0 {name=MPB l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 2070 0 0 {name=l229 lab=vdd}
 C {lab_pin.sym} 660 2130 0 0 {name=l230 lab=ota}
 C {lab_pin.sym} 620 2100 0 0 {name=l231 lab=gbp}
@@ -397,13 +396,13 @@ C {lab_pin.sym} 2260 2130 0 0 {name=l250 lab=on}
 C {lab_pin.sym} 2220 2100 0 0 {name=l251 lab=vcn}
 C {lab_pin.sym} 2260 2100 0 0 {name=l252 lab=vss}
 T {cascode, narrow for low vg load} 2280 2140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2400 0 0 {name=MDP l=1u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2400 0 0 {name=MDP l=1u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2370 0 0 {name=l253 lab=vdd}
 C {lab_pin.sym} 20 2430 0 0 {name=l254 lab=gp}
 C {lab_pin.sym} -20 2400 0 0 {name=l255 lab=gp}
 C {lab_pin.sym} 20 2400 0 0 {name=l256 lab=vdd}
 T {source mirror input, 1:1} 40 2440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 320 2400 0 0 {name=MPO1 l=1u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 320 2400 0 0 {name=MPO1 l=1u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 2370 0 0 {name=l257 lab=vdd}
 C {lab_pin.sym} 340 2430 0 0 {name=l258 lab=op}
 C {lab_pin.sym} 300 2400 0 0 {name=l259 lab=gp}
@@ -445,12 +444,12 @@ C {lab_pin.sym} 2260 2430 0 0 {name=l282 lab=vss}
 C {lab_pin.sym} 2220 2400 0 0 {name=l283 lab=ibias}
 C {lab_pin.sym} 2260 2400 0 0 {name=l284 lab=vss}
 T {1 uA} 2280 2440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2700 0 0 {name=MCP l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2700 0 0 {name=MCP l=2u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2670 0 0 {name=l285 lab=vdd}
 C {lab_pin.sym} 20 2730 0 0 {name=l286 lab=vcp}
 C {lab_pin.sym} -20 2700 0 0 {name=l287 lab=vcp}
 C {lab_pin.sym} 20 2700 0 0 {name=l288 lab=vdd}
-T {sets MPO Vds near 0.2 V} 40 2740 0 0 0.15 0.15 {}
+T {sets MPO |Vds| near 0.12 V} 40 2740 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 320 2700 0 0 {name=MPD5 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 2670 0 0 {name=l289 lab=vcn}
 C {lab_pin.sym} 340 2730 0 0 {name=l290 lab=vss}
@@ -480,7 +479,7 @@ C {lab_pin.sym} 1620 2670 0 0 {name=l305 lab=vdd}
 C {lab_pin.sym} 1620 2730 0 0 {name=l306 lab=hold}
 C {lab_pin.sym} 1580 2700 0 0 {name=l307 lab=vg}
 C {lab_pin.sym} 1620 2700 0 0 {name=l308 lab=vdd}
-T {M1 matched to M2, small for low gate coupling} 1640 2740 0 0 0.15 0.15 {}
+T {M1 unit, small for low gate coupling onto hold} 1640 2740 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1920 2700 0 0 {name=CH model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1920 2670 0 0 {name=l309 lab=hold}
 C {lab_pin.sym} 1920 2730 0 0 {name=l310 lab=vss}
@@ -642,3 +641,7 @@ C {lab_pin.sym} 2240 4230 0 0 {name=l412 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 0 4500 0 0 {name=CW_x model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 0 4470 0 0 {name=l413 lab=x}
 C {lab_pin.sym} 0 4530 0 0 {name=l414 lab=vss}
+T {Junction areas: as and ad are left at 0, so the kit subcircuit computes them from w and ng.} -600 4860 0 0 0.25 0.25 {}
+T {Wire loads: 5 fF cparasitic on every internal net and 20 fF on hold. Port nets get theirs in the channel.} -600 4900 0 0 0.25 0.25 {}
+T {M2 is two M1 units, so M1 carries half the OTA output current and the vg pole doubles at low current.} -600 4940 0 0 0.25 0.25 {}
+T {s5 and s6_b are not used: S5 is a PMOS to vdd and S6 an NMOS to vbl.} -600 4980 0 0 0.25 0.25 {}

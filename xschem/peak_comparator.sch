@@ -147,3 +147,6 @@ C {lab_pin.sym} 320 930 0 0 {name=l92 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 640 900 0 0 {name=CW_rd model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 640 870 0 0 {name=l93 lab=rd}
 C {lab_pin.sym} 640 930 0 0 {name=l94 lab=vss}
+T {Junction areas: as and ad are left at 0, so the kit subcircuit computes them from w and ng.} -600 1260 0 0 0.25 0.25 {}
+T {Wire loads: 5 fF cparasitic on every internal net. Port nets get theirs in the channel.} -600 1300 0 0 0.25 0.25 {}
+T {out falls when the replica of M1 carries less than 50 nA and rises above about 110 nA.} -600 1340 0 0 0.25 0.25 {}

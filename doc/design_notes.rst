@@ -1,0 +1,37 @@
+Design notes
+============
+
+These notes record where the cells as drawn differ from the plan, and why. Figures come from the schematic.
+
+Signal levels
+-------------
+
+- The CSA output rests at vdd minus the source-gate voltage of its input device: 2.73 V at tt, 2.29 V at ss_cold and
+  3.17 V at ff_hot, not near 2.3 V at every corner. The PMOS cascode load keeps 50 to 60 mV above saturation at
+  ff_hot.
+- The shaper's baseline switch bypasses R1, which sits on the CSA side of C1, and shorts C2. VBASE is only the
+  non-inverting input of the shaper OTA. A clamp of the C1-R1 node to VBASE would forward-bias its junction on a
+  full-scale step.
+- The PMOS feedback resistor of the CSA recovers at about 0.75 V/ms, not 0.25 V/ms. The CSA is still reset before
+  every capture.
+
+Peak detector
+-------------
+
+- M2 is two units of M1, so M1 carries half of the OTA's output current. This doubles the Vg pole at 50 nA and
+  allowed a faster OTA for READ settling. The OTA must then sink 32 uA when M1 carries 16 uA.
+- The OTA's open-loop gain misses the plan's 2000 at the top of its output range: at tt it is 1595 to 2521 at
+  vdd - 0.3 V, and at ff_hot 822 to 1103 at vdd - 0.3 V and 1594 to 2148 at vdd - 0.45 V. It is at least 2977 at
+  ss_cold, and at least 3108 (tt) and 2432 (ff_hot) for outputs from 0.4 V to 2.85 V and 2.3 V. The PMOS output
+  cascode needs about 4 Vt per device at 85 C. Five attempts were recorded (a higher cascode bias, a wider cascode,
+  and wider and longer mirror devices), and the best at ff_hot and vdd - 0.3 V is 1351. The held error, which the
+  gain serves, stays within 2.75 mV at every corner and over 16 mismatch samples in the block bench.
+- At ss_cold, M1 (1 um by 1 um) cannot source 16 uA into a hold above about 2.3 V.
+- The comparator's output falls at 46 to 53 nA of replica current and rises at 112 to 118 nA.
+
+Schematics
+----------
+
+The leaf-cell schematics were written as xschem text, partly by small drafting scripts that are not kept. The
+.sch files are the source, and every netlist was compared device by device with the intended device list when the
+cells were drafted.
