@@ -4,10 +4,10 @@ kispdh wake: the earliest pulse after power-down release that is held within 8 m
 .include $ROOT/benches/pins.spice
 
 * TRIALS
-* enable rises every 15 us and falls 12.5 us later, so each trial starts from 2.5 us of power-down. One
+* enable rises every 16 us and falls 13.5 us later, so each trial starts from 2.5 us of power-down. One
 * 80 fC pulse per trial (a peak near 1.05 V) arrives at the time that the arrival source holds, which the
 * control block moves between trials while the run is stopped.
-.param t_disable=12.7u enable_period=15u
+.param t_disable=13.7u enable_period=16u
 varrival arrival 0 8.9u
 bpulse 0 det i = {80f/pulse_width} * max(0, min(1, min((time - v(arrival))/2n,
 + (v(arrival) + pulse_width + 2n - time)/2n)))
@@ -31,9 +31,9 @@ let offset = late
 let wake = 0
 let trial = 0
 let start = 0.2e-6
-let finish = 12.6e-6
+let finish = 13.6e-6
 stop when time > $&finish
-tran 5n 90u 0 20n
+tran 5n 96u 0 20n
 while trial < 6
   let held = 0
   let arrived = start + offset
@@ -63,8 +63,8 @@ while trial < 6
   end
   let offset = (early + late) / 2
   let trial = trial + 1
-  let start = start + 15e-6
-  let finish = finish + 15e-6
+  let start = start + 16e-6
+  let finish = finish + 16e-6
   let next_arrival = start + offset
   alter varrival dc=$&next_arrival
   delete all

@@ -52,8 +52,9 @@ Transient cost
 --------------
 
 The first channel run took 16 s of CPU for each simulated microsecond. XSPICE cut ngspice's trtol from 7 to 1, and
-the 16 MHz clock restarts the time step at every edge. Keeping trtol at 7 (``set xtrtol=7``), reltol at 1e-3 and the
-KLU solver brought it to about 5 s/us on the same circuit. The droop bench also stops the clock while it waits on
+the 16 MHz clock restarts the time step at every edge. Keeping trtol at 7 (``set xtrtol=7``) and reltol at 1e-3 brought it
+to about 7 s/us on the same circuit. KLU was faster again, but two of the 16 mismatch samples of the peak bench then
+stopped with 'timestep too small', and the default sparse solver ran the same sample through, so it stays. The droop bench also stops the clock while it waits on
 each 100 us hold, because the sequencer only waits for ``read_done`` there.
 
 Bias noise mirrored into the CSA
