@@ -46,7 +46,9 @@ The channel benches start from power-down, but ngspice first solves an operating
 still undefined, and with the CSA input held only by its GOhm feedback device that solution failed. The benches now
 ramp vdd from 0 over 50 ns, so the first operating point is the trivial one and the channel powers up as it would on
 a board. The small-signal benches hold the channel armed with static controls, where gmin stepping still failed; a
-1 TOhm shunt on every node (``rshunt``) lets it converge and leaks 3 pA at most.
+1 TOhm shunt on every node (``rshunt``) lets it converge and leaks 3 pA at most. The first operating point of the
+peak, test and settle benches still converges only through ngspice's transient fallback at some corners, which the
+sign-off tool notes; those benches spend 7 us in power-down and wake before their first event.
 
 Transient cost
 --------------
@@ -134,3 +136,9 @@ Duplicate instance names
 
 Two instances of the PDH core shared one name, and xschem netlisted only one. The drafting script that wrote the
 schematic text now refuses duplicate names, and every netlist is compared device by device with the intended list.
+
+Sign-off run on the lock file
+-----------------------------
+
+The first full CI run ended with SIGNOFF FAIL, because ``make check`` ran ``signoff run`` on every file in signoff/,
+the included limits file among them. The check target now leaves out ``*.limits.toml``.

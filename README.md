@@ -19,34 +19,37 @@ wake, arm, write, read, reset, refresh, test injection and a time-out, and the c
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from `signoff sim signoff/kispdh.toml BENCH`
-runs at the corner shown, made on 2026-12-20 from the cells as committed here. Worst is over the corners run.
-Mismatch figures are 16 fixed-seed samples at tt.
+Every figure below comes from the schematic, because no layout is drawn yet. They are from the last full
+`signoff run signoff/kispdh.toml` (the one that `.ci/run` makes), on 2026-12-20. Corners are tt (3.3 V, 27 C),
+ss_cold (3.0 V, -40 C, passives wcs) and ff_hot (3.6 V, 85 C, passives bcs). Mismatch figures are 16 fixed-seed
+samples at tt. The last column names the bench.
 
-| row | limit | tt | worst over tt, ss_cold, ff_hot | bench |
+| row | limit | tt | worst, where | bench |
 |---|---|---|---|---|
-| function (good events of 3) | at least 3 | 3 | 3 | channel |
-| held_error, output minus shaper peak | within 8 mV | -1.23 to +1.29 mV | HELD_WORST | peak |
-| held_error_mismatch | within 8 mV | MISMATCH_RANGE | | peak |
-| droop at 85 C, 0.4 V and 2.6 V holds | within 0.1 V/ms | -0.0022 V/ms | +0.0046 V/ms (ff_hot) | droop |
-| wake-up | at most 20 us (stretch 10 us) | 9.25 us | WAKE_WORST | wake |
-| ENC, 10 pF detector, from .noise | at most 800 e rms | 429 e | 463 e (ff_hot) | enc |
-| test-mode held output | within 4% of tt | 2.235 V | 2.250 V (ss_cold), 2.187 V (ff_hot mismatch run) | test |
-| test-mode held output, mismatch | within 4% of tt | 2.223 to 2.248 V | | test |
-| active power, both supplies | at most 2 mW | 0.956 mW | 1.061 mW (ff_hot) | power |
-| powered-down current at 85 C (stretch) | at most 1 uA | 0.005 uA | 0.014 uA (ff_hot) | power |
-| CSA phase margin, 10 pF detector | at least 45 deg | 81.4 deg | 79.2 deg (ss_cold) | stability |
-| shaper phase margin (estimate, see below) | at least 45 deg | 70.1 deg | 68.3 deg (ss_cold) | stability |
-| PDH WRITE loop, 50 nA to 16 uA in M1 | at least 45 deg | 64.7 deg | 61.3 deg (ff_hot) | stability |
-| PDH READ follower, ADC switch closed and open | at least 45 deg | 68.8 deg | 62.3 deg (ff_hot) | stability |
-| bias start-up | at most 20 us | 1.91 us | 2.27 us (ss_cold) | startup |
+| function (good events of 3, spurious captures counted against) | at least 3 | 3 | 3 at every corner | channel |
+| held-peak error, output minus shaper peak, 0.4 to 2.6 V | within 8 mV | within 1.3 mV | -1.71 mV, ff_hot | peak |
+| held-peak error over mismatch | within 8 mV | -2.11 to +1.14 mV | -2.11 mV, sample 15 | peak |
+| droop at 85 C, 0.4 V and 2.6 V holds | within 0.1 V/ms | | +0.0046 V/ms, ff_hot | droop |
+| wake-up, power-down release to a held pulse | at most 20 us (stretch 10 us) | | 9.44 us, ss_cold | wake |
+| ENC with a 10 pF detector, from .noise | at most 800 e rms | | 463 e, ff_hot | enc |
+| test-mode held output | within 4% of tt | 2.236 V | 2.195 V, ff_hot (spread 1.83%) | test |
+| test-mode held output over mismatch | within 4% of tt | 2.225 to 2.250 V | | test |
+| active power, both supplies | at most 2 mW | 0.954 mW | | power |
+| powered-down current at 85 C (stretch) | at most 1 uA | | 0.014 uA, ff_hot | power |
+| CSA phase margin, 10 pF detector | at least 45 deg | | 79.2 deg, ss_cold | stability |
+| shaper phase margin (estimate, see below) | at least 45 deg | | 68.3 deg, ss_cold | stability |
+| PDH WRITE loop, 50 nA to 16 uA in M1 | at least 45 deg | | 59.8 deg, ff_hot | stability |
+| PDH READ follower, ADC switch closed and open | at least 45 deg | | 67.9 deg, ff_hot | stability |
+| bias start-up after release and after a supply ramp | at most 20 us | | 2.27 us, ss_cold | startup |
+| pulse peaking during SETTLE presented as a capture | none | 0 | 0 at every corner | settle |
 
 The hold-node error, which carries the OTA offset, spans -10.5 to +2.2 mV over the 16 mismatch samples of the test
-bench, while the output error spans -2.6 to -0.1 mV: the READ follower cancels the offset that WRITE added. The
-shaper loop closes only through nets inside the cell, so its margin is estimated from the closed-loop response to
-VBASE; that estimate read 1 to 2 deg above a copy broken at the OTA input. ENC is an estimate from .noise of the
-armed channel, because ngspice has no periodic noise analysis. The model, the sequencer's own benches and flow, the
-drawn core and the planted faults are not built yet; signoff/pending lists them.
+bench in a `signoff sim` run of the same day, while the output error spans -2.6 to -0.1 mV: the READ follower
+removes the offset that WRITE added. The shaper loop closes only through nets inside the cell, so its margin is
+estimated from the closed-loop response to VBASE, which read 1 to 2 deg above a copy broken at the OTA input. ENC is
+an estimate from .noise of the armed channel, because ngspice has no periodic noise analysis. The model, the
+sequencer's own benches and flow, the drawn core and the planted faults are not built yet, and signoff/pending
+lists them with the plan figures that are missed.
 
 ## Macro ports
 
@@ -91,4 +94,6 @@ signoff/pending.
 | `make corners` | every row of the specification at every corner |
 | `make refresh-case` | a pulse timed into a hold refresh, at tt |
 
-`.ci/run` installs what is missing and calls `make check`. CI_TIME
+`.ci/run` installs what is missing and calls `make check`. The last full run took 30.5 minutes on 8 cores and
+227 core-minutes of CPU, most of it in ngspice, against the plan's budget of 100 core-minutes (listed in
+signoff/pending). On 2 cores it would take about two hours.
