@@ -29,6 +29,22 @@ Peak detector
 - At ss_cold, M1 (1 um by 1 um) cannot source 16 uA into a hold above about 2.3 V.
 - The comparator's output falls at 46 to 53 nA of replica current and rises at 112 to 118 nA.
 
+Crossings
+---------
+
+Each block's shortest bench was run once outside CI at crossings of the specification's ranges, on the schematic:
+
+- Front end (CSA, shaper, ENC bench): ENC 442 e at ff, 85 C and 3.0 V, 350 e with ss transistors and bcs passives,
+  435 e with ff transistors and wcs passives. Charge loss into the shaper stays at 2.39% or less.
+- Bias: VBL recovers from the hold reset dump within 1.51 us and the start-up bench settles within 2.26 us at every
+  crossing. VBASE reaches 278.1 mV at res_wcs and 85 C, 27.8 mV above typical, where the test-mode budget allows
+  22.5 mV. The test bench at that crossing (ss transistors, wcs passives, 85 C, 3.0 V) still holds 2.254 V, 0.8%
+  above tt (``signoff sim signoff/kispdh.toml test --corner ss_cold --at temp=85``), because VBASE sets only the
+  baseline under the held peak and the charge gain tracks.
+- PDH core (block bench, 0.4 V and 2.6 V peaks): the worst held error is -3.10 mV at ss and 85 C. ff at 85 C and
+  3.0 V, passives against transistors both ways, and ff at -40 C stay within 2.1 mV.
+- Level shifters: the latch still switches, within 4.4 ns, with sf transistors at -40 C, vdd 3.6 V and vddd 1.08 V.
+
 Schematics
 ----------
 
