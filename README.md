@@ -94,6 +94,6 @@ signoff/pending.
 | `make corners` | every row of the specification at every corner |
 | `make refresh-case` | a pulse timed into a hold refresh, at tt |
 
-`.ci/run` installs what is missing and calls `make check`. The last full run took 30.5 minutes on 8 cores and
-227 core-minutes of CPU, most of it in ngspice, against the plan's budget of 100 core-minutes (listed in
+`.ci/run` installs what is missing and calls `make check`. The last full run took 30.3 minutes on 8 cores and
+228 core-minutes of CPU, most of it in ngspice, against the plan's budget of 100 core-minutes (listed in
 signoff/pending). On 2 cores it would take about two hours.
