@@ -1,7 +1,10 @@
 Design notes
 ============
 
-These notes record where the cells as drawn differ from the plan, and why. Figures come from the schematic.
+These notes record where the cells as drawn differ from the plan, and why. Figures come from the schematic, from
+block benches run outside CI while the cells were drawn (the CSA operating-point and feedback-resistor decks, the
+PDH block bench with a slow differential ramp for the gain, and a comparator threshold sweep). Those scratch decks
+are not kept in the project; the project's own benches are named where they made a figure.
 
 Signal levels
 -------------

@@ -1,7 +1,8 @@
 Design failures
 ===============
 
-Each note gives what failed, why, and what fixed it. Runs are on the schematic unless a note says otherwise.
+Each note gives what failed, why, and what fixed it. Every run was on the schematic: a project bench where one is
+named, otherwise a block bench run outside CI while the cell was drawn, which is not kept in the project.
 
 Level shifter outputs overlapped
 --------------------------------
