@@ -5,13 +5,14 @@ export PDK_ROOT PDK
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 SIGNOFF ?= signoff
+MC_SAMPLES ?= 32
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 SEQUENCER := build/kispdh_sequencer.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlist typ corners test check refresh-case settle-case clean
+.PHONY: all build netlist typ corners mc test check refresh-case clean
 
 all: build
 
@@ -36,6 +37,15 @@ typ: build
 
 corners: build
 	$(SIGNOFF) run signoff/kispdh.toml --only spec
+
+# mismatch of the peak and test benches at tt, outside CI; a failed sample still reaches the summary
+mc: build
+	-$(SIGNOFF) sim signoff/kispdh.toml peak --corner tt --samples $(MC_SAMPLES)
+	-$(SIGNOFF) sim signoff/kispdh.toml test --corner tt --samples $(MC_SAMPLES)
+	$(PYTHON) -m kispdh.mismatch build/signoff/kispdh.sim.peak/spec/peak build/signoff/kispdh.sim.test/spec/test \
+	  --output doc/mismatch.rst \
+	  --command "signoff sim signoff/kispdh.toml peak --corner tt --samples $(MC_SAMPLES)" \
+	  --command "signoff sim signoff/kispdh.toml test --corner tt --samples $(MC_SAMPLES)"
 
 # a pulse timed into a hold refresh, run by hand at tt
 refresh-case: build
