@@ -43,6 +43,7 @@ module kispdh_sequencer #(
     logic [9:0] count;
     logic [2:0] quiet;
     logic test_pending, inj_active, timed_out;
+    logic to_read, late_rise;
 
     // ASYNCHRONOUS POWER-DOWN
     // enable low forces OFF with no clock; its release is synchronised
@@ -73,6 +74,17 @@ module kispdh_sequencer #(
     assign peak_rise = peak_sync[1] & ~peak_sync[2];
     assign test_rise = test_sync[1] & ~test_sync[2];
     assign done_rise = done_sync[1] & ~done_sync[2];
+
+    // READ TIMING
+    // S2 opens and S5 closes on the edge that enters READ, S1 opens one cycle later and S3 one after that.
+    // valid waits until every comparator rise from before S5 closed has come through the synchroniser.
+    localparam int READ_FOLLOW  = 1;   // S3 closes
+    localparam int READ_PRESENT = 3;   // S4 closes and valid rises, unless the comparator rose
+
+    // A pulse that piles up on the one being read charges the hold until S5 closes. Its comparator rise may
+    // reach peak_high only after READ has begun, and such a capture is discarded.
+    assign to_read   = state == TRACK && !peak_high && quiet == QUIET_CYCLES - 1;
+    assign late_rise = state == READ && peak_high && count <= READ_PRESENT;
 
     // STATE
     always_ff @(posedge clk or negedge arst_n)
@@ -143,11 +155,11 @@ module kispdh_sequencer #(
                 end
 
                 READ:
-                    if (done_rise && count >= 3) begin
+                    if (late_rise || (done_rise && count >= READ_PRESENT)) begin
                         state <= RESET;
                         count <= '0;
-                    end else if (count >= 3) begin
-                        count <= 10'd3;
+                    end else if (count > READ_PRESENT) begin
+                        count <= READ_PRESENT + 1;
                     end
 
                 RESET: begin
@@ -195,8 +207,9 @@ module kispdh_sequencer #(
                 decoded.csa_rst = 1'b0;
                 decoded.bl      = 1'b0;
                 decoded.ready   = 1'b1;
-                decoded.s5      = state == REFRESH;
+                decoded.s5      = state == REFRESH || to_read;
                 decoded.s6      = state == REFRESH || (state == ARMED && count == 0);
+                decoded.s2      = !to_read;
             end
 
             READ: begin
@@ -204,12 +217,12 @@ module kispdh_sequencer #(
                 decoded.csa_rst = 1'b0;
                 decoded.bl      = 1'b0;
                 decoded.s2      = 1'b0;
-                decoded.s5      = count >= 1;
+                decoded.s5      = 1'b1;
                 decoded.s6      = 1'b0;
-                decoded.s1      = count < 2;
-                decoded.s3      = count >= 3;
-                decoded.s4      = count >= 3;
-                decoded.valid   = count >= 3;
+                decoded.s1      = 1'b0;
+                decoded.s3      = count >= READ_FOLLOW;
+                decoded.s4      = count >= READ_PRESENT && !late_rise;
+                decoded.valid   = count >= READ_PRESENT && !late_rise;
             end
 
             RESET: begin
