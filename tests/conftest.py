@@ -18,15 +18,22 @@ class Run:
         zero = np.zeros_like(self.time)
         self.signals = {name: zero.copy() for name in ["det", "inj", "hold", "out", "adc", "valid", "sample", "timeout"]}
         self.signals["shaper"] = zero + BASELINE
+        self.signals["enable"] = zero + 1.2
 
     def _between(self, start, end):
         return (self.time >= start) & (self.time < end)
 
-    def pulse(self, start, peak, inject=False):
-        """A pulse that peaks at `peak` volts one tau after start; a test step when inject is set."""
+    def pulse(self, start, peak, inject=False, pileup=False):
+        """A pulse that peaks at `peak` volts one tau after start; a test step when inject is set.
+
+        A pile-up adds its pulse to what the shaper already holds."""
         after = self.time >= start
         scaled = (self.time[after] - start) / TAU
-        self.signals["shaper"][after] = BASELINE + (peak - BASELINE) * scaled * np.exp(1 - scaled)
+        shape = (peak - BASELINE) * scaled * np.exp(1 - scaled)
+        if pileup:
+            self.signals["shaper"][after] += shape
+        else:
+            self.signals["shaper"][after] = BASELINE + shape
         if inject:
             self.signals["inj"][self.time >= start] = 1.2
         else:
@@ -40,8 +47,11 @@ class Run:
         self.signals["hold"][self._between(start - 1e-6, start + 2.5e-6)] = hold
         self.signals["out"][self._between(start, start + 2e-6)] = sampled
 
+    def power_down(self, start, end):
+        self.signals["enable"][self._between(start, end)] = 0.0
+
     def write(self, folder):
-        names = ["det", "inj", "shaper", "hold", "out", "adc", "valid", "sample", "timeout"]
+        names = ["det", "inj", "shaper", "hold", "out", "adc", "valid", "sample", "timeout", "enable"]
         table = np.column_stack([self.time, *(self.signals[name] for name in names)])
         header = " time " + " ".join(f"v({name})" if name not in ("det",) else name for name in names)
         np.savetxt(Path(folder) / "waves.dat", table, fmt="%.7e", header=header, comments="")

@@ -27,6 +27,8 @@ def channel_run(run, errors_mv=(3.0, -5.0, 0.0)):
 def test_channel_counts_three_good_events(run, tmp_path, capsys):
     found = figures(capsys, "channel", channel_run(run).write(tmp_path))
     assert found["good_events"] == [3]
+    assert found["baseline_mv"] == pytest.approx([250.0, 250.2, 250.5], abs=0.1)
+    assert found["baseline_step_mv"] == pytest.approx([0.5], abs=0.1)
     assert found["spurious_captures"] == [0]
     assert found["err_out_mv"] == pytest.approx([3.0, -5.0, 0.0], abs=0.01)
     assert found["err_hold_mv"] == pytest.approx([-4.0, -4.0, -4.0], abs=0.01)
@@ -139,3 +141,80 @@ def test_pulse_captured_during_settle_is_wrong(run, tmp_path, capsys):
     found = figures(capsys, "discard", run.write(tmp_path))
     assert found["wrong_captures"] == [1]
     assert found["good_events"] == [1]
+
+
+def test_channel_baseline_after_wake_stands_apart(run, tmp_path, capsys):
+    channel_run(run)
+    run.signals["shaper"][run.time < 2e-6] -= 0.0106
+    found = figures(capsys, "channel", run.write(tmp_path))
+    assert found["baseline_mv"] == pytest.approx([239.4, 250.2, 250.5], abs=0.1)
+    assert found["baseline_step_mv"] == pytest.approx([11.1], abs=0.1)
+
+
+def test_baseline_step_keeps_the_largest_with_its_sign():
+    assert measure.baseline_step([240.0], [251.0, 249.0]) == pytest.approx(11.0)
+    assert measure.baseline_step([251.0], [240.0, 265.0]) == pytest.approx(14.0)
+    assert measure.baseline_step([251.0], [265.0, 240.0]) == pytest.approx(14.0)
+    assert measure.baseline_step([251.0], [262.0, 236.0]) == pytest.approx(-15.0)
+    with pytest.raises(MeasureError):
+        measure.baseline_step([], [250.0])
+
+
+def sequence_run(pileup_sampled=None, lost_sampled=None):
+    """A pile-up pair, a pulse lost to a power-down, and a pulse after wake held 2 mV high."""
+    run = Run(stop=30e-6)
+    run.power_down(0.0, 0.2e-6)
+    run.pulse(2e-6, 1.0)
+    run.pulse(3.4e-6, 1.2, pileup=True)
+    if pileup_sampled is not None:
+        run.capture(3.6e-6, pileup_sampled, pileup_sampled)
+    run.signals["shaper"][(run.time > 6e-6) & (run.time < 12e-6)] = 0.25
+    run.pulse(12e-6, 1.5)
+    run.power_down(12.2e-6, 12.5e-6)
+    if lost_sampled is not None:
+        run.capture(14e-6, lost_sampled, lost_sampled)
+    run.signals["shaper"][(run.time > 12.5e-6) & (run.time < 20e-6)] = 0.2406
+    run.pulse(20e-6, 1.2)
+    run.capture(21.5e-6, 1.202, 1.21)
+    return run
+
+
+def test_sequence_discarded_pileup_and_lost_pulse(tmp_path, capsys):
+    found = figures(capsys, "sequence", sequence_run().write(tmp_path))
+    assert found["wrong_captures"] == [0]
+    assert found["held_after_wake"] == [1]
+    assert found["err_out_mv"] == pytest.approx([2.0], abs=0.01)
+    assert found["baseline_mv"] == pytest.approx([250.0, 250.0, 240.6], abs=0.1)
+    assert found["baseline_step_mv"] == pytest.approx([9.4], abs=0.1)
+
+
+def test_sequence_pileup_presented_between_peaks_is_wrong(tmp_path, capsys):
+    found = figures(capsys, "sequence", sequence_run(pileup_sampled=1.094).write(tmp_path))
+    assert found["wrong_captures"] == [1]
+    assert found["held_after_wake"] == [1]
+
+
+def test_sequence_pileup_presented_at_the_first_peak_is_right(tmp_path, capsys):
+    found = figures(capsys, "sequence", sequence_run(pileup_sampled=1.003).write(tmp_path))
+    assert found["wrong_captures"] == [0]
+    assert found["err_out_mv"] == pytest.approx([3.0, 2.0], abs=0.01)
+
+
+def test_sequence_capture_of_a_lost_pulse_is_wrong(tmp_path, capsys):
+    found = figures(capsys, "sequence", sequence_run(lost_sampled=1.5).write(tmp_path))
+    assert found["wrong_captures"] == [1]
+
+
+def test_sequence_without_power_down_fails(tmp_path, capsys):
+    run = sequence_run()
+    run.signals["enable"][:] = 1.2
+    assert measure.main(["sequence", str(run.write(tmp_path))]) == 1
+    assert "power the channel down" in capsys.readouterr().err
+
+
+def test_sequence_without_enable_column_fails(run, tmp_path, capsys):
+    folder = sequence_run().write(tmp_path)
+    lines = (folder / "waves.dat").read_text().splitlines()
+    (folder / "waves.dat").write_text("\n".join(" ".join(line.split()[:-1]) for line in lines) + "\n")
+    assert measure.main(["sequence", str(folder)]) == 1
+    assert "enable" in capsys.readouterr().err
