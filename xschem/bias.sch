@@ -266,4 +266,52 @@ C {lab_pin.sym} 840 2730 0 1 {name=l247 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1260 2700 0 0 {name=CP21 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1260 2670 0 1 {name=l249 lab=rl5}
 C {lab_pin.sym} 1260 2730 0 1 {name=l250 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3000 0 0 {name=M21 l=2u w=80u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2970 0 1 {name=l300 lab=vdd}
+C {lab_pin.sym} 20 3030 0 1 {name=l301 lab=boost}
+C {lab_pin.sym} -20 3000 0 0 {name=l302 lab=pg}
+C {lab_pin.sym} 20 3000 0 1 {name=l303 lab=vdd}
+T {10 uA: charges the CSA bias filter at wake} -60 3060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 3000 0 0 {name=M22 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 2970 0 1 {name=l304 lab=boost}
+C {lab_pin.sym} 440 3030 0 1 {name=l305 lab=ib_csa}
+C {lab_pin.sym} 400 3000 0 0 {name=l306 lab=kick}
+C {lab_pin.sym} 440 3000 0 1 {name=l307 lab=vss}
+T {boost switch, on while kick is high} 360 3060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 3000 0 0 {name=M23 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 2970 0 1 {name=l308 lab=vdd}
+C {lab_pin.sym} 860 3030 0 1 {name=l309 lab=kick}
+C {lab_pin.sym} 820 3000 0 0 {name=l310 lab=pg}
+C {lab_pin.sym} 860 3000 0 1 {name=l311 lab=vdd}
+T {1 uA pull-up of kick} 780 3060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 3000 0 0 {name=M24 l=6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 2970 0 1 {name=l312 lab=kick}
+C {lab_pin.sym} 1280 3030 0 1 {name=l313 lab=vss}
+C {lab_pin.sym} 1240 3000 0 0 {name=l314 lab=ib_csa}
+C {lab_pin.sym} 1280 3000 0 1 {name=l315 lab=vss}
+T {half the CSA diode: sinks 1 uA some 40 mV below ib_csa at rest} 1200 3060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 3000 0 0 {name=M25 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 2970 0 1 {name=l316 lab=kick}
+C {lab_pin.sym} 1700 3030 0 1 {name=l317 lab=vss}
+C {lab_pin.sym} 1660 3000 0 0 {name=l318 lab=pd}
+C {lab_pin.sym} 1700 3000 0 1 {name=l319 lab=vss}
+T {pd: boost off} 1620 3060 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2100 3000 0 0 {name=CP22 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2100 2970 0 1 {name=l320 lab=boost}
+C {lab_pin.sym} 2100 3030 0 1 {name=l321 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 3300 0 0 {name=CP23 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 0 3270 0 1 {name=l322 lab=kick}
+C {lab_pin.sym} 0 3330 0 1 {name=l323 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 3300 0 0 {name=M26 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 3270 0 1 {name=l324 lab=vdd}
+C {lab_pin.sym} 440 3330 0 1 {name=l325 lab=x_csa}
+C {lab_pin.sym} 400 3300 0 0 {name=l326 lab=pd_b}
+C {lab_pin.sym} 440 3300 0 1 {name=l327 lab=vdd}
+T {pd: holds x_csa, which would float between M7 and M8} 360 3360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 3300 0 0 {name=M27 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 3270 0 1 {name=l328 lab=vdd}
+C {lab_pin.sym} 860 3330 0 1 {name=l329 lab=pc}
+C {lab_pin.sym} 820 3300 0 0 {name=l330 lab=pd_b}
+C {lab_pin.sym} 860 3300 0 1 {name=l331 lab=vdd}
+T {pd: cascodes off with the mirrors} 780 3360 0 0 0.2 0.2 {}
 T {Junction areas: as and ad are left at 0, so the kit subcircuits compute them from w and ng.} -400 -500 0 0 0.3 0.3 {}
