@@ -155,3 +155,56 @@ Second reading
      - A request latched in ARMED after the injection cycle forces a refresh, and the injector steps 12 cycles
        after S5 reopens.
      - channel bench, whose test request comes 1.8 us after re-arm; the sequencer's own bench is not built yet.
+
+Runs of the landed channel
+--------------------------
+
+Three faults were found by running the landed schematic at tt, outside the plan's review. Each was mended at its
+cause and is kept as a case in the sequence bench, a plain deck of the whole channel with the sequencer that runs
+the three cases in 28.9 us.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Two pulses 1.5 us apart, 1.0 V then 1.2 V. READ began at 10.074 us and the second pulse reached the hold
+       level about 30 ns later. S2 opened a cycle after READ entry and S5 a cycle after that, and READ ignored the
+       comparator, so M1 charged the hold from 1.0075 V to 1.106 V and ``valid`` presented 1.094 V, neither peak.
+     - serious
+     - S2 opens and S5 closes on the edge that enters READ, as the switch table has them, so M1 is off from READ
+       entry. S1 opens one cycle later and S3 closes one cycle after S1, break-before-make on the inverting input.
+       A comparator rise that reaches the synchroniser in the first three cycles of READ, before ``valid`` would
+       rise, sends the capture to RESET without ``valid``. S2 only opens here, so the R4 case of S2 closing onto
+       the OTA output cannot arise, and S5 closing while S2 is still closed is the parked state. The refresh (R5)
+       and the quiet count of TRACK (M7) are unchanged.
+     - sequence bench at tt, rows ``sequence_wrong_captures`` and ``sequence_held_after_wake``. Its second pulse
+       reaches the hold 0.11 us before READ entry and charges it from 1.006 V to 1.180 V before S5 closes, and the
+       capture is discarded (``signoff sim signoff/kispdh.toml sequence --corner tt``, schematic). The same deck
+       with the previous sequencer presented 1.272 V for that pair, whose peaks were 1.000 V and 1.542 V.
+   * - L2
+     - ``enable`` falling 0.15 to 0.7 us after a pulse started, while the write loop was active, stopped ngspice
+       with 'timestep too small' at ``x_csa`` in the bias 5.6 ns later. Every switch and ``pd`` change together,
+       and the CSA's bias-filter PMOS devices, whose gates are on ``pd`` and whose n-well is the CSA's ibias node,
+       lift that node to 1.78 V as they turn off, while the bias turns off M7 and leaves ``x_csa`` floating.
+     - serious
+     - In power-down the bias holds ``x_csa`` at vdd and pulls ``pc`` up with ``pg``. The sequencer still powers
+       down asynchronously, because ``enable`` low must work with no clock.
+     - sequence bench at tt: ``enable`` falls 0.15 us after the third pulse starts, no capture is presented for
+       it, and the first pulse after wake is held within 8 mV.
+   * - L3
+     - The shaper rested at 240.6 mV at the first arming after wake and at 251.2 mV after every RESET, so the
+       first pulse of a burst was 10.6 mV lower than the rest. The held error hides it, because it is taken
+       against the shaper peak.
+     - serious
+     - The CSA bias was still settling when SETTLE opened the CSA reset (see the failure note on the baseline
+       after wake). The bias now adds 10 uA into the CSA's bias node until that node is near its rest. WAKE and
+       SETTLE keep their lengths.
+     - channel bench, row ``baseline_step`` at every corner, which prints the baseline before each event and the
+       step between the first capture after wake and those after RESET. The sequence bench prints the same step
+       over two wakes and one RESET.

@@ -143,3 +143,33 @@ Sign-off run on the lock file
 
 The first full CI run ended with SIGNOFF FAIL, because ``make check`` ran ``signoff run`` on every file in signoff/,
 the included limits file among them. The check target now leaves out ``*.limits.toml``.
+
+Pile-up presented between two peaks
+-----------------------------------
+
+A second pulse that reached the hold level about 30 ns after READ entry charged the hold from 1.0075 V to 1.106 V,
+and ``valid`` presented 1.094 V, neither the first peak (1.0 V) nor the pile-up peak (1.67 V). The sequencer
+opened S2 one cycle after READ entry and closed S5 a cycle after that, so M1 stayed on for two cycles, and READ
+ignored the comparator. S2 and S5 now switch on the edge that enters READ, and a comparator rise that reaches the
+synchroniser before ``valid`` would rise sends the capture to RESET.
+
+Power-down stopped the simulator
+--------------------------------
+
+``enable`` falling while a pulse was written stopped ngspice with 'timestep too small' at ``x_csa``, the cascode
+node of the bias's CSA leg, 5.6 ns after the fall (enable falling 0.15, 0.4 and 0.7 us after the pulse started, at
+tt). Rising ``pd`` turns off the CSA's bias-filter PMOS devices, whose n-well is the CSA's ibias node, and their
+channel charge lifts the filter nodes to 3.37 V and ``ib_csa`` to 1.78 V. The bias turns M7 off at the same time,
+M8 is then reverse biased, and ``x_csa`` floated on 5 fF. A PMOS now holds ``x_csa`` at vdd in power-down and a
+second pulls ``pc`` up with ``pg``. The same three runs then went through.
+
+Baseline lower after wake
+-------------------------
+
+The shaper rested at 240.6 mV at the first arming after wake and at 251.2 mV after RESET, at tt. The CSA's ibias
+node carries the CSA's 5 pF bias filter through the reset switch in WAKE, and the bias's 5 uA CSA leg charged it so
+slowly that it was still 24 mV short when SETTLE opened the reset. The feedback-resistor bias, which starts only
+once that node is up, was 70 mV from its rest, and the CSA output then drifted by 1.8 mV/us while the channel
+armed, which the shaper turns into a baseline offset of C1 R2 times that slope. The bias now adds 10 uA into
+``ib_csa`` from the moment it starts until a half-size copy of the CSA diode, against 1 uA, sees the node within
+about 40 mV of its rest.
