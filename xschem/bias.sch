@@ -284,12 +284,12 @@ C {lab_pin.sym} 860 3030 0 1 {name=l309 lab=kick}
 C {lab_pin.sym} 820 3000 0 0 {name=l310 lab=pg}
 C {lab_pin.sym} 860 3000 0 1 {name=l311 lab=vdd}
 T {1 uA pull-up of kick} 780 3060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 3000 0 0 {name=M24 l=6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 3000 0 0 {name=M24 l=6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 2970 0 1 {name=l312 lab=kick}
 C {lab_pin.sym} 1280 3030 0 1 {name=l313 lab=vss}
 C {lab_pin.sym} 1240 3000 0 0 {name=l314 lab=ib_csa}
 C {lab_pin.sym} 1280 3000 0 1 {name=l315 lab=vss}
-T {half the CSA diode: sinks 1 uA some 40 mV below ib_csa at rest} 1200 3060 0 0 0.2 0.2 {}
+T {as the CSA diode: turns the boost off once it sinks 1 uA, a fifth of the rest current} 1200 3060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 3000 0 0 {name=M25 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 2970 0 1 {name=l316 lab=kick}
 C {lab_pin.sym} 1700 3030 0 1 {name=l317 lab=vss}
