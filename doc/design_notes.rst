@@ -32,6 +32,19 @@ Peak detector
 - At ss_cold, M1 (1 um by 1 um) cannot source 16 uA into a hold above about 2.3 V.
 - The comparator's output falls at 46 to 53 nA of replica current and rises at 112 to 118 nA.
 
+Bias
+----
+
+- The CSA's ibias node carries the CSA's 5 pF bias filter through the reset switch during WAKE. Fed by the 5 uA of
+  its leg alone, it was still 24 mV short at tt when SETTLE opened the reset, and the first capture after wake sat
+  10.6 mV below the others. The bias adds 10 uA into that node from its start until a copy of the CSA diode in the
+  bias (2 um by 6 um against a 1 uA pull-up) sees the node near its rest, after about 1 us. At rest the copy and
+  its pull-up draw 1 uA.
+- In power-down the bias holds the cascode node of its CSA leg at vdd and pulls ``pc`` up with ``pg``. The CSA's
+  bias-filter PMOS devices have their gates on ``pd`` and their n-well on the CSA's ibias node, so as ``pd`` rises
+  their channel charge lifts the filter nodes to 3.37 V and that node to 1.78 V, forward-biasing the filter
+  junctions for about 2 ns. The CSA itself is unchanged, and the forward bias stays.
+
 Crossings
 ---------
 

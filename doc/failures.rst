@@ -171,5 +171,6 @@ node carries the CSA's 5 pF bias filter through the reset switch in WAKE, and th
 slowly that it was still 24 mV short when SETTLE opened the reset. The feedback-resistor bias, which starts only
 once that node is up, was 70 mV from its rest, and the CSA output then drifted by 1.8 mV/us while the channel
 armed, which the shaper turns into a baseline offset of C1 R2 times that slope. The bias now adds 10 uA into
-``ib_csa`` from the moment it starts until a half-size copy of the CSA diode, against 1 uA, sees the node within
-about 40 mV of its rest.
+``ib_csa`` from the moment it starts until a copy of the CSA diode draws 1 uA, a fifth of its rest current. A first
+copy of half that width stayed partly on under the 2 um by 2 um diode that loads ``ib_csa`` in the start-up bench
+(6.39 uA there against 5.01 uA), so the copy is now as wide as the CSA diode.
