@@ -196,7 +196,9 @@ the three cases in 28.9 us.
      - In power-down the bias holds ``x_csa`` at vdd and pulls ``pc`` up with ``pg``. The sequencer still powers
        down asynchronously, because ``enable`` low must work with no clock.
      - sequence bench at tt: ``enable`` falls 0.15 us after the third pulse starts, no capture is presented for
-       it, and the first pulse after wake is held within 8 mV.
+       it, and the first pulse after wake is held 1.43 mV low. Before the fix, scratch runs of the channel at tt
+       with ``enable`` falling 0.15, 0.4 and 0.7 us into a pulse stopped, and the same runs went through after it
+       (schematic, decks not kept).
    * - L3
      - The shaper rested at 240.6 mV at the first arming after wake and at 251.2 mV after every RESET, so the
        first pulse of a burst was 10.6 mV lower than the rest. The held error hides it, because it is taken
@@ -206,5 +208,6 @@ the three cases in 28.9 us.
        after wake). The bias now adds 10 uA into the CSA's bias node until that node is near its rest. WAKE and
        SETTLE keep their lengths.
      - channel bench, row ``baseline_step`` at every corner, which prints the baseline before each event and the
-       step between the first capture after wake and those after RESET. The sequence bench prints the same step
-       over two wakes and one RESET.
+       step between the first capture after wake and those after RESET: 0.26 mV at tt (``signoff sim
+       signoff/kispdh.toml channel --corner tt``, schematic). The sequence bench prints the same step over two
+       wakes and one RESET, 0.53 mV at tt.
