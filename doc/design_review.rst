@@ -208,6 +208,7 @@ the three cases in 28.9 us.
        after wake). The bias now adds 10 uA into the CSA's bias node until that node is near its rest. WAKE and
        SETTLE keep their lengths.
      - channel bench, row ``baseline_step`` at every corner, which prints the baseline before each event and the
-       step between the first capture after wake and those after RESET: 0.26 mV at tt (``signoff sim
-       signoff/kispdh.toml channel --corner tt``, schematic). The sequence bench prints the same step over two
+       step between the first capture after wake and those after RESET: +0.26 mV at tt, -0.87 mV at ss_cold and
+       +0.26 mV at ff_hot (``signoff sim signoff/kispdh.toml channel --corner tt``, and the same at ss_cold and
+       ff_hot, schematic), where the same bench first measured 10.6 mV at tt. The sequence bench prints the same step over two
        wakes and one RESET, 0.53 mV at tt.
