@@ -210,5 +210,5 @@ the three cases in 28.9 us.
      - channel bench, row ``baseline_step`` at every corner, which prints the baseline before each event and the
        step between the first capture after wake and those after RESET: +0.26 mV at tt, -0.87 mV at ss_cold and
        +0.26 mV at ff_hot (``signoff sim signoff/kispdh.toml channel --corner tt``, and the same at ss_cold and
-       ff_hot, schematic), where the same bench first measured 10.6 mV at tt. The sequence bench prints the same step over two
-       wakes and one RESET, 0.53 mV at tt.
+       ff_hot, schematic). The sequence bench prints the same step over two wakes and one RESET, 0.53 mV at tt.
+       Its first run, on the landed bias, rested at 240.6 mV after wake.
