@@ -39,5 +39,6 @@ let charge_gain_mv_per_fc = {$plot_tran}.charge_gain_mv_per_fc
 let enc_e = onoise_total/(charge_gain_mv_per_fc*1.602e-7)
 print charge_gain_mv_per_fc
 print enc_e
+rusage all
 .endc
 .end

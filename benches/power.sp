@@ -34,5 +34,6 @@ meas tran iddd_down avg i(vddd) from=16u to=18u
 let active_mw = 1e3 * (-idd_armed * vdd_level - iddd_armed * vddd_level + 10e-6 * vdd_level)
 let powerdown_ua = 1e6 * (-idd_down - iddd_down)
 print active_mw powerdown_ua
+rusage all
 .endc
 .end

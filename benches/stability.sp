@@ -157,5 +157,6 @@ foreach gate $supply_high 0
     print pdh_read_pm_deg
   end
 end
+rusage all
 .endc
 .end

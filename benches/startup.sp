@@ -99,5 +99,6 @@ else
   let settle_us = max(settle_ramp_us, settle_release_us)
   print settle_ramp_us settle_release_us settle_us
 end
+rusage all
 .endc
 .end

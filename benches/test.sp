@@ -25,5 +25,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata waves.dat det inj shaper hold v(out) v(adc) v(valid) sample v(timeout)
+rusage all
 .endc
 .end

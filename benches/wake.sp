@@ -73,5 +73,6 @@ while trial < 6
 end
 let wake_us = wake * 1e6
 print wake_us
+rusage all
 .endc
 .end
