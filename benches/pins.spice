@@ -1,5 +1,5 @@
 .param t_enable=0.2u t_disable=1 enable_period=10 t_bias_off=1 t_test=1 pulse_width=20n
-.param clock_cycles=1e9 t_resume=1 resume_cycles=1
+.param clock_cycles=1e9 clock_bursts_every=1 t_resume=1 resume_cycles=1
 
 * SUPPLIES AND BENCH CURRENT
 vdd vdd 0 pwl(0 0 50n {vdd})
@@ -9,8 +9,15 @@ vtest_drive vtest_drive 0 2.0
 rtest vtest_drive vtest 100
 
 * LOGIC PINS
-* A bench that waits on a long hold may stop the clock after clock_cycles and resume it at t_resume.
-vclk clk_drive clk_resumed pulse(0 {vddd} 10n 2n 2n 29.25n 62.5n {clock_cycles})
+* Every clock edge costs about 15 time points, so a bench stops the clock where the sequencer waits on an
+* input alone: the clock runs in bursts of clock_cycles, one every clock_bursts_every (up to six, for the
+* wake trials), and once more for resume_cycles from t_resume. A stopped source sets no breakpoints.
+vclk clk_drive clk_burst1 pulse(0 {vddd} 10n 2n 2n 29.25n 62.5n {clock_cycles})
+vclk_burst1 clk_burst1 clk_burst2 pulse(0 {vddd} {clock_bursts_every+10n} 2n 2n 29.25n 62.5n {clock_cycles})
+vclk_burst2 clk_burst2 clk_burst3 pulse(0 {vddd} {2*clock_bursts_every+10n} 2n 2n 29.25n 62.5n {clock_cycles})
+vclk_burst3 clk_burst3 clk_burst4 pulse(0 {vddd} {3*clock_bursts_every+10n} 2n 2n 29.25n 62.5n {clock_cycles})
+vclk_burst4 clk_burst4 clk_burst5 pulse(0 {vddd} {4*clock_bursts_every+10n} 2n 2n 29.25n 62.5n {clock_cycles})
+vclk_burst5 clk_burst5 clk_resumed pulse(0 {vddd} {5*clock_bursts_every+10n} 2n 2n 29.25n 62.5n {clock_cycles})
 vclk_resumed clk_resumed 0 pulse(0 {vddd} {t_resume+10n} 2n 2n 29.25n 62.5n {resume_cycles})
 rclk clk_drive clk 100
 vrst rst_drive 0 pwl(0 0 0.1u 0 0.102u {vddd})

@@ -3,6 +3,8 @@ kispdh power: supply current while armed, then powered down
 .include $ROOT/benches/mcu.spice
 .include $ROOT/benches/pins.spice
 .param t_disable=12u t_bias_off=12u
+* the clock stops 0.26 us into power-down, where the sequencer is held reset
+.param clock_cycles=196
 
 * MICROCONTROLLER
 idle 0 det 0

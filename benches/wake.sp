@@ -8,6 +8,9 @@ kispdh wake: the earliest pulse after power-down release that is held within 8 m
 * 80 fC pulse per trial (a peak near 1.05 V) arrives at the time that the arrival source holds, which the
 * control block moves between trials while the run is stopped.
 .param t_disable=13.7u enable_period=16u
+* The clock stops 0.3 us into each power-down, where the sequencer is held reset, and restarts 0.19 us
+* before the next release, so each trial runs 224 cycles.
+.param clock_cycles=224 clock_bursts_every=16u
 varrival arrival 0 8.9u
 bpulse 0 det i = {80f/pulse_width} * max(0, min(1, min((time - v(arrival))/2n,
 + (v(arrival) + pulse_width + 2n - time)/2n)))
