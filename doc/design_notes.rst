@@ -54,3 +54,277 @@ Schematics
 The leaf-cell schematics were written as xschem text, partly by small drafting scripts that are not kept. The
 .sch files are the source, and every netlist was compared device by device with the intended device list when the
 cells were drafted.
+
+Simulation cost
+---------------
+
+Every bench prints ngspice's own account (``rusage all``) at the end of its run. The figures below come from
+``signoff sim signoff/kispdh.toml BENCH --corner tt --samples 0`` runs of 2026-12-21 on the schematic of the
+circuits as they stand on that day (the CSA, the shaper and the sequencer are being redesigned, so they will move),
+one run at a time but on a machine shared with other work. CPU seconds under load read up to 1.5 times high (the
+test bench took 82 s and, unchanged, 114 s), while the counts of time points and Newton iterations do not depend on
+the load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Simulated
+     - Accepted points
+     - Points per us
+     - Rejected
+     - Iterations per point
+     - CPU
+   * - peak
+     - 67.5 us
+     - 34266
+     - 508
+     - 3227
+     - 2.66
+     - 509 s
+   * - wake
+     - 96 us
+     - 47783
+     - 498
+     - 4418
+     - 2.66
+     - 710 s
+   * - channel
+     - 37.5 us
+     - 19109
+     - 510
+     - 1810
+     - 2.67
+     - 240 s
+   * - settle
+     - 19 us
+     - 9684
+     - 510
+     - 929
+     - 2.72
+     - 111 s
+   * - test
+     - 13 us
+     - 6713
+     - 516
+     - 674
+     - 2.76
+     - 82 s
+   * - droop (85 C)
+     - 225.5 us, 24.5 us clocked
+     - 14475
+     - 64
+     - 1232
+     - 2.59
+     - 189 s
+
+Where the points go:
+
+- While the clock runs, every transient bench places 464 accepted points per microsecond, 29 per clock period,
+  whatever the analog part does. Captures and resets raise a 1 us stretch to about 600.
+- The clock is a PULSE source with 2 ns edges, and each of its four corners a period is a breakpoint. At a
+  breakpoint ngspice restarts the step at a tenth of the shorter of the last step and the gap to the next
+  breakpoint, and a step can at most double from one point to the next. At tt the rise takes points at 0.05, 0.14,
+  0.32, 0.69 and 1.42 ns, and after its end at 2 ns the step starts again at 0.15 ns and needs eight points to
+  reach 13 ns before the fall, which repeats the pattern.
+- A point takes 2.7 Newton iterations. Each iteration evaluates all 371 sg13_hv transistors through OSDI, 154 of
+  them in the eleven level_up shifters, and the device load is 79% of the CPU time (3.3 ms an iteration, alone),
+  LU factorisation 11% and the solve 3.5%. At tt, KLU gave the test bench the same points, iterations and figures
+  and a factorisation time of 7.9 s against 7.7 s.
+- At ss_cold the sparse solver's factorisation is about ten times slower than at tt (test bench: 79 s against
+  7.7 s, wake bench: 422 s against 83 s) for the same number of points, which makes the ss_cold wake run the
+  longest in CI. KLU factorised the ss_cold test bench in 9.9 s and solved it in 3.2 s (17 s before), 142 s of CPU
+  against 234 s, with held_v 2.24869 V, err_out_mv -0.2717 and err_hold_mv -1.3890 against 2.24869 V, -0.2718 and
+  -1.3890. The project still runs the sparse solver, because two peak mismatch samples stopped under KLU (see
+  Design failures, Transient cost).
+- About 9% of the attempted points are rejected, nearly all by the truncation error check next to a clock corner.
+- A stopped PULSE source sets no breakpoints: the droop bench's 200 us of unclocked hold cost about 3000 points.
+
+Clock shape
+~~~~~~~~~~~
+
+Scratch copies of the test bench at tt, with only the clock changed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock
+     - Accepted
+     - Rejected
+     - Iterations
+     - held_v, err_out_mv, err_hold_mv
+   * - PULSE, 2 ns edges (kept)
+     - 6713
+     - 674
+     - 20416
+     - 2.23592 V, -0.1194, -1.8840
+   * - behavioural source, 2 ns raised-cosine edges, no breakpoints
+     - 4490
+     - 3091
+     - 35484
+     - 2.23594 V, -0.0971, -1.8909
+   * - the same with a breakpoint at the start of each edge
+     - 6702
+     - 1687
+     - 27513
+     - 2.23594 V, -0.0919, -1.8894
+   * - behavioural source, 2 ns linear edges, breakpoint at each edge start
+     - 6164
+     - 1642
+     - 24753
+     - 2.23591 V, -0.1184, -1.8807
+   * - PULSE, 5 ns edges
+     - 5583
+     - 614
+     - 17869
+     - 2.23592 V, -0.0713, -1.8922
+   * - 2 ns rise and a 60 ns fall (two corners a period)
+     - 3701
+     - 486
+     - 13606
+     - 2.23611 V, -0.0483, -1.8150
+
+A clock without breakpoints costs more, not less. The truncation error check of the clock pin's own 20 fF wire
+load resolves each smooth edge with 0.4 ns steps anyway, and the steps that arrive at an edge unannounced are
+rejected. Longer edges save little, because the restart after a corner scales with the edge only through a
+logarithm: 5 ns edges save 13% of the iterations. Only a waveform with fewer corners saves much, and the
+two-corner clock (a third fewer iterations) has a falling edge that no microcontroller drives and moves held_v by
+0.19 mV, so the PULSE clock with 2 ns edges stays.
+
+Stopping the clock
+~~~~~~~~~~~~~~~~~~
+
+The shared bench clock runs in bursts, and a bench stops it where the sequencer waits on an input alone.
+In power-down the sequencer is held reset by ``enable``, so the wake bench stops the clock 0.3 us after ``enable``
+falls in each trial and restarts it 0.19 us before the next release, on the same clock phase, and the power
+bench stops it 0.26 us into power-down. Runs at tt before and after, on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Accepted points
+     - Iterations
+     - Figures before
+     - Figures after
+   * - wake, tt
+     - 47783 to 42995
+     - 139001 to 127343
+     - wake_us 9.25016, last trial sampled 1.027670 V, shaper top 1.029070 V
+     - wake_us 9.25016, sampled 1.027674 V, top 1.029074 V
+   * - power, tt
+     - 8696 to 6322
+     - 24190 to 17847
+     - active_mw 0.95391, powerdown_ua 0.0029479
+     - active_mw 0.95391, powerdown_ua 0.0029492
+   * - power, tt at 85 C
+     - 8684 to 6310
+     - 24049 to 17707
+     - powerdown_ua 0.0060192
+     - powerdown_ua 0.0060219
+
+The test and channel benches, whose clock never stops, gave the same points and figures as before the bursts were
+added. The remaining places where the sequencer waits on an input alone are short: ARMED before each pulse takes
+about 1 us of every 11 us capture in the peak bench and 3.5 us of the channel bench, and stopping there would also
+delay the refresh count.
+
+Dead time between captures
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A capture holds the clock for about 10 us (TRACK, READ, a 32-cycle RESET and a 64-cycle SETTLE), which fixes the
+11 us spacing of the peak bench. In the peak bench at tt the hold node has settled 0.5 us into SETTLE, but the
+shaper baseline steps by 6.7 mV when the baseline switch opens 16 cycles into SETTLE and decays with a time
+constant of about 1.6 us; it is still 0.65 mV above its final value when the channel arms. Together with the
+ss_cold pulse tail that set RESET and SETTLE (review finding R2), these runs give no evidence for a shorter dead
+time, so none is proposed.
+
+Operating points
+~~~~~~~~~~~~~~~~
+
+The stability bench has no clock: its 280 s at tt go into 16 operating points (one ``op`` and 15 ``ac`` sweeps,
+each of which solves its own), about 2400 Newton iterations each by dynamic gmin stepping. Direct Newton iteration
+fails within 100 and 1000 iterations, and source stepping and the transient operating point were slower than gmin
+stepping (beyond 200 s for one point). The AC sweeps themselves take 11 s.
+
+CI projection
+~~~~~~~~~~~~~
+
+``signoff run signoff/kispdh.toml`` makes 63 simulations. The table gives the CPU of one run at tt, measured alone
+on the shared machine as above, before and after the clock bursts, and the whole bench in CI. ss_cold is measured
+for the test and wake benches (before) and taken as 1.9 times tt elsewhere. ff_hot and the mismatch samples are
+taken as equal to tt, and the supply and sequence benches are not included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - tt, before and after
+     - ss_cold, before
+     - Whole bench, before and after
+   * - peak
+     - 3 corners and 16 samples
+     - 509 s
+     - 967 s (estimate)
+     - 169 min
+   * - test
+     - 3 corners and 16 samples
+     - 114 s
+     - 234 s
+     - 38 min
+   * - wake
+     - 3 corners
+     - 710 s, 569 s
+     - 1229 s
+     - 44 min, 35 min
+   * - channel
+     - 3 corners
+     - 240 s
+     - 456 s (estimate)
+     - 16 min
+   * - droop
+     - 3 corners at 85 C
+     - 189 s
+     - 359 s (estimate)
+     - 12 min
+   * - settle
+     - 3 corners
+     - 111 s
+     - 211 s (estimate)
+     - 7 min
+   * - power
+     - tt, and 3 corners at 85 C
+     - 145 s, 108 s
+     - 276 s (estimate)
+     - 12 min, 9 min
+   * - stability
+     - 3 corners
+     - 280 s
+     - 280 s (estimate)
+     - 14 min
+   * - enc
+     - 3 corners
+     - 42 s
+     - 42 s (estimate)
+     - 2 min
+   * - startup
+     - 3 corners
+     - 6 s
+     - 6 s (estimate)
+     - 0.3 min
+
+The whole of CI comes to about 314 core-minutes before and 303 after, against the plan's 100, so the bar is missed
+by about 200 core-minutes. The peak bench's 16 mismatch samples alone take about 136 core-minutes. Candidates that
+remain, with what these runs suggest for them:
+
+- KLU for every run: about 22 core-minutes from the ss_cold runs, once the two peak mismatch samples that stopped
+  under it are found and made to run.
+- 5 ns clock edges: about 12% of the iterations of every clocked run, about 35 core-minutes, if the sequencer's
+  clock input may be specified with edges that slow.
+- Stopping the clock in ARMED before each pulse: about 10 core-minutes, with the refresh count delayed by the
+  same time.
+- Fewer level shifters: the eleven level_up cells are 41% of the transistors that every iteration evaluates.
+
+Together these still leave CI near 230 core-minutes. What is left is the 16 MHz clock itself: 464 points per
+simulated microsecond at about 4 ms per iteration, 6 to 9 s of CPU per clocked microsecond, and the benches
+simulate about 2100 clocked microseconds.

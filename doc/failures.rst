@@ -56,9 +56,21 @@ Transient cost
 
 The first channel run took 16 s of CPU for each simulated microsecond. XSPICE cut ngspice's trtol from 7 to 1, and
 the 16 MHz clock restarts the time step at every edge. Keeping trtol at 7 (``set xtrtol=7``) and reltol at 1e-3 brought it
-to about 7 s/us on the same circuit. KLU was faster again, but two of the 16 mismatch samples of the peak bench then
-stopped with 'timestep too small', and the default sparse solver ran the same sample through, so it stays. The droop bench also stops the clock while it waits on
-each 100 us hold, because the sequencer only waits for ``read_done`` there.
+to about 7 s/us on the same circuit. KLU looked faster again, but two of the 16 mismatch samples of the peak bench
+then stopped with 'timestep too small', and the default sparse solver ran the same sample through, so it stays. A
+later test bench run with KLU took the same time points and iterations and the same factorisation time as the sparse
+solver, so that gain most likely came from a less loaded machine. The droop bench also stops the clock while it waits
+on each 100 us hold, because the sequencer only waits for ``read_done`` there.
+
+Clock without breakpoints
+-------------------------
+
+A behavioural clock source with smooth 2 ns edges sets no breakpoints, and was tried in place of the PULSE clock
+to save the step restarts at its corners. The test bench at tt then took 74% more Newton iterations: the
+truncation error check of the 20 fF wire load on the clock pin still resolved every edge with 0.4 ns steps, and
+a third of the steps that met an edge unannounced were rejected. Breakpoints at the start of each edge brought the
+rejections down but not below the PULSE clock's count, so the PULSE clock stays. The figures are in the design
+notes (Simulation cost).
 
 Bias noise mirrored into the CSA
 --------------------------------
