@@ -197,7 +197,7 @@ Stopping the clock
 The shared bench clock runs in bursts, and a bench stops it where the sequencer waits on an input alone.
 In power-down the sequencer is held reset by ``enable``, so the wake bench stops the clock 0.3 us after ``enable``
 falls in each trial and restarts it 0.19 us before the next release, on the same clock phase, and the power
-bench stops it 0.26 us into power-down. Runs at tt before and after, on the schematic:
+bench stops it 0.26 us into power-down. Runs before and after, on the schematic:
 
 .. list-table::
    :header-rows: 1
@@ -212,6 +212,11 @@ bench stops it 0.26 us into power-down. Runs at tt before and after, on the sche
      - 139001 to 127343
      - wake_us 9.25016, last trial sampled 1.027670 V, shaper top 1.029070 V
      - wake_us 9.25016, sampled 1.027674 V, top 1.029074 V
+   * - wake, ss_cold
+     - 48649 to 43332
+     - 144521 to 128479
+     - wake_us 9.43795, last trial sampled 1.017742 V, shaper top 1.018771 V
+     - wake_us 9.43795, sampled 1.017784 V, top 1.018812 V
    * - power, tt
      - 8696 to 6322
      - 24190 to 17847
@@ -223,7 +228,8 @@ bench stops it 0.26 us into power-down. Runs at tt before and after, on the sche
      - powerdown_ua 0.0060192
      - powerdown_ua 0.0060219
 
-The test and channel benches, whose clock never stops, gave the same points and figures as before the bursts were
+The wake bench takes 8% fewer iterations at tt and 11% fewer at ss_cold, where the CPU time, read on a busier
+machine, fell only from 1229 s to 1187 s. The test and channel benches, whose clock never stops, gave the same points and figures as before the bursts were
 added. The remaining places where the sequencer waits on an input alone are short: ARMED before each pulse takes
 about 1 us of every 11 us capture in the peak bench and 3.5 us of the channel bench, and stopping there would also
 delay the refresh count.
@@ -251,7 +257,7 @@ CI projection
 
 ``signoff run signoff/kispdh.toml`` makes 63 simulations. The table gives the CPU of one run at tt, measured alone
 on the shared machine as above, before and after the clock bursts, and the whole bench in CI. ss_cold is measured
-for the test and wake benches (before) and taken as 1.9 times tt elsewhere. ff_hot and the mismatch samples are
+for the test and wake benches and taken as 1.9 times tt elsewhere. ff_hot and the mismatch samples are
 taken as equal to tt, and the supply and sequence benches are not included.
 
 .. list-table::
@@ -275,8 +281,8 @@ taken as equal to tt, and the supply and sequence benches are not included.
    * - wake
      - 3 corners
      - 710 s, 569 s
-     - 1229 s
-     - 44 min, 35 min
+     - 1229 s, 1187 s
+     - 44 min, 39 min
    * - channel
      - 3 corners
      - 240 s
@@ -313,7 +319,7 @@ taken as equal to tt, and the supply and sequence benches are not included.
      - 6 s (estimate)
      - 0.3 min
 
-The whole of CI comes to about 314 core-minutes before and 303 after, against the plan's 100, so the bar is missed
+The whole of CI comes to about 314 core-minutes before and 307 after, against the plan's 100, so the bar is missed
 by about 200 core-minutes. The peak bench's 16 mismatch samples alone take about 136 core-minutes. Candidates that
 remain, with what these runs suggest for them:
 
