@@ -137,7 +137,8 @@ Where the points go:
   against 234 s, with held_v 2.24869 V, err_out_mv -0.2717 and err_hold_mv -1.3890 against 2.24869 V, -0.2718 and
   -1.3890. The project still runs the sparse solver, because two peak mismatch samples stopped under KLU (see
   Design failures, Transient cost).
-- About 9% of the attempted points are rejected, nearly all by the truncation error check next to a clock corner.
+- About 9% of the attempted points are rejected, most of them by the truncation error check: few of the accepted
+  steps show the eightfold cut that follows a Newton failure.
 - A stopped PULSE source sets no breakpoints: the droop bench's 200 us of unclocked hold cost about 3000 points.
 
 Clock shape
@@ -229,10 +230,10 @@ bench stops it 0.26 us into power-down. Runs before and after, on the schematic:
      - powerdown_ua 0.0060219
 
 The wake bench takes 8% fewer iterations at tt and 11% fewer at ss_cold, where the CPU time, read on a busier
-machine, fell only from 1229 s to 1187 s. The test and channel benches, whose clock never stops, gave the same points and figures as before the bursts were
-added. The remaining places where the sequencer waits on an input alone are short: ARMED before each pulse takes
-about 1 us of every 11 us capture in the peak bench and 3.5 us of the channel bench, and stopping there would also
-delay the refresh count.
+machine, fell only from 1229 s to 1187 s. The test and channel benches, whose clock never stops, gave the same
+points and figures as before the bursts were added. The remaining places where the sequencer waits on an input
+alone are short: ARMED before each pulse takes about 1 us of every 11 us capture in the peak bench and 3.5 us of
+the channel bench, and stopping there would also delay the refresh count.
 
 Dead time between captures
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -248,9 +249,9 @@ Operating points
 ~~~~~~~~~~~~~~~~
 
 The stability bench has no clock: its 280 s at tt go into 16 operating points (one ``op`` and 15 ``ac`` sweeps,
-each of which solves its own), about 2400 Newton iterations each by dynamic gmin stepping. Direct Newton iteration
-fails within 100 and 1000 iterations, and source stepping and the transient operating point were slower than gmin
-stepping (beyond 200 s for one point). The AC sweeps themselves take 11 s.
+each of which solves its own), about 2300 Newton iterations each by dynamic gmin stepping. Direct Newton iteration
+fails within 100 and within 1000 iterations, and without gmin stepping ngspice ends in its transient operating
+point, which had not finished one point after 200 s. The AC sweeps themselves take 11 s.
 
 CI projection
 ~~~~~~~~~~~~~
