@@ -3,6 +3,8 @@ kispdh power: supply current while armed, then powered down
 .include $ROOT/benches/mcu.spice
 .include $ROOT/benches/pins.spice
 .param t_disable=12u t_bias_off=12u
+* the clock stops 0.26 us into power-down, where the sequencer is held reset
+.param clock_cycles=196
 
 * MICROCONTROLLER
 idle 0 det 0
@@ -34,5 +36,6 @@ meas tran iddd_down avg i(vddd) from=16u to=18u
 let active_mw = 1e3 * (-idd_armed * vdd_level - iddd_armed * vddd_level + 10e-6 * vdd_level)
 let powerdown_ua = 1e6 * (-idd_down - iddd_down)
 print active_mw powerdown_ua
+rusage all
 .endc
 .end
