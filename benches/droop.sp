@@ -19,8 +19,8 @@ rdone done_drive read_done 100
 
 .control
 set num_threads=1
-* XSPICE bridges would cut trtol to 1 and triple the time points
-set xtrtol=7
+* XSPICE bridges would cut trtol to 1; the simulation cost notes show why 15 serves
+set xtrtol=15
 save i(vdet) v(xchip.inj) v(xchip.xanalog.shaper_out) v(xchip.xanalog.xpdh.hold) v(out) v(adc) v(valid)
 + v(xmcu.sample) v(timeout)
 tran 5n 225.5u 0 100n

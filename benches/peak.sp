@@ -29,8 +29,8 @@ vpre vpre 0 pwl(0 2.6 16u 2.6 16.01u 0.4 27u 0.4 27.01u 2.6 38u 2.6 38.01u 0.4 4
 
 .control
 set num_threads=1
-* XSPICE bridges would cut trtol to 1 and triple the time points
-set xtrtol=7
+* XSPICE bridges would cut trtol to 1; the simulation cost notes show why 15 serves
+set xtrtol=15
 
 save i(vdet) v(xchip.inj) v(xchip.xanalog.shaper_out) v(xchip.xanalog.xpdh.hold) v(out) v(adc) v(valid)
 + v(xmcu.sample) v(timeout)

@@ -12,13 +12,13 @@ rtest vtest_drive vtest 100
 * Every clock edge costs about 15 time points, so a bench stops the clock where the sequencer waits on an
 * input alone: the clock runs in bursts of clock_cycles, one every clock_bursts_every (up to six, for the
 * wake trials), and once more for resume_cycles from t_resume. A stopped source sets no breakpoints.
-vclk clk_drive clk_burst1 pulse(0 {vddd} 10n 2n 2n 29.25n 62.5n {clock_cycles})
-vclk_burst1 clk_burst1 clk_burst2 pulse(0 {vddd} {clock_bursts_every+10n} 2n 2n 29.25n 62.5n {clock_cycles})
-vclk_burst2 clk_burst2 clk_burst3 pulse(0 {vddd} {2*clock_bursts_every+10n} 2n 2n 29.25n 62.5n {clock_cycles})
-vclk_burst3 clk_burst3 clk_burst4 pulse(0 {vddd} {3*clock_bursts_every+10n} 2n 2n 29.25n 62.5n {clock_cycles})
-vclk_burst4 clk_burst4 clk_burst5 pulse(0 {vddd} {4*clock_bursts_every+10n} 2n 2n 29.25n 62.5n {clock_cycles})
-vclk_burst5 clk_burst5 clk_resumed pulse(0 {vddd} {5*clock_bursts_every+10n} 2n 2n 29.25n 62.5n {clock_cycles})
-vclk_resumed clk_resumed 0 pulse(0 {vddd} {t_resume+10n} 2n 2n 29.25n 62.5n {resume_cycles})
+vclk clk_drive clk_burst1 pulse(0 {vddd} 10n 5n 5n 26.25n 62.5n {clock_cycles})
+vclk_burst1 clk_burst1 clk_burst2 pulse(0 {vddd} {clock_bursts_every+10n} 5n 5n 26.25n 62.5n {clock_cycles})
+vclk_burst2 clk_burst2 clk_burst3 pulse(0 {vddd} {2*clock_bursts_every+10n} 5n 5n 26.25n 62.5n {clock_cycles})
+vclk_burst3 clk_burst3 clk_burst4 pulse(0 {vddd} {3*clock_bursts_every+10n} 5n 5n 26.25n 62.5n {clock_cycles})
+vclk_burst4 clk_burst4 clk_burst5 pulse(0 {vddd} {4*clock_bursts_every+10n} 5n 5n 26.25n 62.5n {clock_cycles})
+vclk_burst5 clk_burst5 clk_resumed pulse(0 {vddd} {5*clock_bursts_every+10n} 5n 5n 26.25n 62.5n {clock_cycles})
+vclk_resumed clk_resumed 0 pulse(0 {vddd} {t_resume+10n} 5n 5n 26.25n 62.5n {resume_cycles})
 rclk clk_drive clk 100
 vrst rst_drive 0 pwl(0 0 0.1u 0 0.102u {vddd})
 rrst rst_drive rst_n 100

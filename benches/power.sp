@@ -13,8 +13,8 @@ vpre vpre 0 0.4
 
 .control
 set num_threads=1
-* XSPICE bridges would cut trtol to 1 and triple the time points
-set xtrtol=7
+* XSPICE bridges would cut trtol to 1; the simulation cost notes show why 15 serves
+set xtrtol=15
 save i(vdd) i(vddd) v(vdd) v(vddd) v(ready) v(xchip.pd)
 tran 5n 18u 0 20n
 meas tran armed_at when v(ready)=0.55 rise=1

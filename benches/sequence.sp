@@ -20,8 +20,8 @@ vpre vpre 0 2.6
 
 .control
 set num_threads=1
-* XSPICE bridges would cut trtol to 1 and triple the time points
-set xtrtol=7
+* XSPICE bridges would cut trtol to 1; the simulation cost notes show why 15 serves
+set xtrtol=15
 save i(vdet) v(xchip.inj) v(xchip.xanalog.shaper_out) v(xchip.xanalog.xpdh.hold) v(out) v(adc) v(valid)
 + v(xmcu.sample) v(timeout) v(enable)
 tran 5n 28.9u 0 20n

@@ -21,8 +21,8 @@ vpre vpre 0 2.6
 
 .control
 set num_threads=1
-* XSPICE bridges would cut trtol to 1 and triple the time points
-set xtrtol=7
+* XSPICE bridges would cut trtol to 1; the simulation cost notes show why 15 serves
+set xtrtol=15
 save v(valid) v(xmcu.sample) v(adc) v(xchip.xanalog.shaper_out)
 
 * BISECTION

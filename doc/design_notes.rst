@@ -266,6 +266,67 @@ each of which solves its own), about 2300 Newton iterations each by dynamic gmin
 fails within 100 and within 1000 iterations, and without gmin stepping ngspice ends in its transient operating
 point, which had not finished one point after 200 s. The AC sweeps themselves take 11 s.
 
+Tolerances, solver and clock source
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Scratch configurations that differ from signoff/kispdh.toml in one setting each, run with ``signoff sim`` on
+2026-12-21 on the schematic of the bias and sequencer fixes, before the front-end changes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Run
+     - Iterations, CPU
+     - Figures against the kept settings
+   * - ``pivtol=1e-20``
+     - test, ss_cold
+     - 22078 both, 145 s against 222 s (factorisation 16.7 s against 74.9 s)
+     - held_v 2.28481 V, err_out_mv -0.2684, err_hold_mv -1.4206, all equal
+   * - ``pivtol=1e-20``
+     - test, tt
+     - 20869 both, 128 s against 130 s
+     - equal
+   * - ``bypass=1`` with the above
+     - test, ss_cold
+     - 22078, 151 s
+     - equal
+   * - XSPICE ``square`` clock, 2 ns edges, which sets only temporary breakpoints
+     - test, tt
+     - 24688 against 20869, 1088 points rejected
+     - err_out_mv -0.0769 against -0.1017
+   * - ``xtrtol=15``
+     - test, tt
+     - 17356 against 20869
+     - held_v equal, err_out_mv -0.0691 against -0.1017, err_hold_mv -1.8858 against -1.8947
+   * - ``xtrtol=30``
+     - test, tt
+     - 15761 against 20869
+     - err_out_mv -0.0700, err_hold_mv -1.8874
+   * - ``xtrtol=15``, 5 ns clock edges and ``pivtol=1e-20``
+     - peak, tt
+     - 78000 against 102730, 446 s against 588 s
+     - err_out_mv 0.0146, -1.3473, -0.4391, -1.4004, -0.3381 against -0.0254, -1.3055, -0.4382, -1.3965,
+       -0.3431; err_hold_mv moves by 0.009 mV at most
+   * - the same
+     - test, ss_cold
+     - 146 s against 222 s
+     - held_v 2.28488 V against 2.28481 V, err_out_mv -0.1835 against -0.2684, err_hold_mv -1.4161 against
+       -1.4206
+
+The square clock shows that the restart after a permanent breakpoint is not what costs most: the truncation
+error of the clock pin's wire load at each corner of a real edge is. The three settings of the last rows are kept:
+every figure moves by less than 0.1 mV, the largest by 0.085 mV, and a clocked run takes about a quarter fewer
+iterations, with ss_cold runs about a third cheaper again.
+
+We also ran the clock inside the co-simulated logic, as a prototype outside the project: the analog side then
+took 120 points per simulated microsecond instead of 520, and the test bench ran in 43 s instead of 122 s. The run
+ended with 'time reversal' from the Icarus shim. XSPICE hands a time step to the co-simulation after each
+converged Newton step and before the truncation error check, so a step that is rejected afterwards returns to a
+time that the logic has already passed, and an input that changes in that interval is dropped. With the clock on
+an analog pin every input event of the logic lies on an accepted point. The specification also asks for clocks
+fed through a real source impedance with real edges, so the clock stays on the pin.
+
 CI projection
 ~~~~~~~~~~~~~
 

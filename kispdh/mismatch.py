@@ -9,7 +9,7 @@ from .waves import MeasureError
 
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 PULSE = re.compile(r"^pulse (\d+): .*shaper peak (\S+) V")
-FAILED = re.compile(r"^measure failed|timestep too small")
+FAILED = re.compile(r"^measure failed|timestep too small", re.IGNORECASE)
 LIMIT_MV = 8.0
 TEST_SPREAD_PCT = 4.0
 
@@ -71,8 +71,10 @@ class Sample:
     def __init__(self, run, needed, count, peaks=False):
         self.name = run.name
         self.error = None
+        # ngspice writes run.log and the measurement script post.log
         try:
-            self.found, self.peaks, failures = figures(run / "run.log")
+            self.found, self.peaks, failures = figures(run / "post.log")
+            failures += figures(run / "run.log")[2]
         except MeasureError as error:
             self.found, self.peaks, failures = {}, [], [str(error)]
         missing = [name for name in needed if len(self.found.get(name, [])) != count]

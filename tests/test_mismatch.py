@@ -27,7 +27,8 @@ def bench(tmp_path, name, nominal, logs):
     for run, text in [("tt", nominal)] + [(f"tt_sample_{index + 1}", log) for index, log in enumerate(logs)]:
         (folder / run).mkdir(parents=True)
         if text is not None:
-            (folder / run / "run.log").write_text(text)
+            (folder / run / "post.log").write_text(text)
+            (folder / run / "run.log").write_text("Transient iterations = 1000\n")
     return folder
 
 
@@ -84,6 +85,16 @@ def test_missing_and_garbled_samples_are_listed_as_failed(tmp_path):
     assert "- tt_sample_1 failed:" in text and "is missing" in text
     assert "- tt_sample_2 failed:" in text and "is not a number" in text
     assert "- tt_sample_3 failed: described 4 pulses, not 5" in text
+
+
+def test_simulator_failure_in_run_log_fails_the_sample(tmp_path):
+    code, text = summary(tmp_path, [peak_log([0.0] * 5)], [2.25])
+    assert code == 0
+    (tmp_path / "peak" / "tt_sample_1" / "run.log").write_text("doAnalyses: TRAN:  Timestep too small\n")
+    code, text = mismatch.main([str(tmp_path / "peak"), str(tmp_path / "test"), "--output", str(tmp_path / "x.rst")]), \
+        (tmp_path / "x.rst").read_text()
+    assert code == 3
+    assert "- tt_sample_1 failed: doAnalyses: TRAN:  Timestep too small" in text
 
 
 def test_no_samples_cannot_be_summarised(tmp_path, capsys):
