@@ -6,8 +6,8 @@ kispdh channel: wake, a small pulse, a test injection requested while armed, a l
 .param q_small=15f q_large=230f
 
 * DETECTOR PULSES
-idet_small 0 det pulse(0 {q_small/(pulse_width+2n)} {t_small} 2n 2n {pulse_width} 1)
-idet_large 0 det pulse(0 {q_large/(pulse_width+2n)} {t_large} 2n 2n {pulse_width} 1)
+idet_small vdd_pin det pulse(0 {q_small/(pulse_width+2n)} {t_small} 2n 2n {pulse_width} 1)
+idet_large vdd_pin det pulse(0 {q_large/(pulse_width+2n)} {t_large} 2n 2n {pulse_width} 1)
 
 * MICROCONTROLLER
 xmcu vdd 0 clk valid out adc vpre read_done kispdh_mcu

@@ -7,8 +7,8 @@ kispdh droop: a 0.4 V and a 2.6 V hold, each read for 100 us
 .param clock_cycles=200 t_resume=113u resume_cycles=192
 
 * DETECTOR PULSES
-ilow 0 det pulse(0 {15f/(pulse_width+2n)} 8.5u 2n 2n {pulse_width} 1)
-ihigh 0 det pulse(0 {235f/(pulse_width+2n)} 121u 2n 2n {pulse_width} 1)
+ilow vdd_pin det pulse(0 {15f/(pulse_width+2n)} 8.5u 2n 2n {pulse_width} 1)
+ihigh vdd_pin det pulse(0 {235f/(pulse_width+2n)} 121u 2n 2n {pulse_width} 1)
 
 * MICROCONTROLLER
 * read_done comes late, so that each hold is read for 100 us

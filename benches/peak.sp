@@ -7,7 +7,7 @@ kispdh peak: held-peak error at 2.6, 0.4, 2.0, 1.0 and 1.5 V, each small peak ri
 * The first capture is a 100 fC calibration pulse, and its RESET clears the CSA before the five pulses.
 * They are unit shapes scaled by DC sources in fC, which the control block sets from the calibration gain
 * while the run is stopped, so that one run does both.
-icalibrate 0 det pulse(0 {100f/(pulse_width+2n)} 8.5u 2n 2n {pulse_width} 1)
+icalibrate vdd_pin det pulse(0 {100f/(pulse_width+2n)} 8.5u 2n 2n {pulse_width} 1)
 vshape1 shape1 0 pulse(0 1 19.5u 2n 2n {pulse_width} 1)
 vshape2 shape2 0 pulse(0 1 30.5u 2n 2n {pulse_width} 1)
 vshape3 shape3 0 pulse(0 1 41.5u 2n 2n {pulse_width} 1)
@@ -18,7 +18,7 @@ vq2 q2 0 0
 vq3 q3 0 0
 vq4 q4 0 0
 vq5 q5 0 0
-bpulses 0 det i = {1f/(pulse_width+2n)} * (v(q1)*v(shape1) + v(q2)*v(shape2) + v(q3)*v(shape3)
+bpulses vdd_pin det i = {1f/(pulse_width+2n)} * (v(q1)*v(shape1) + v(q2)*v(shape2) + v(q3)*v(shape3)
 + + v(q4)*v(shape4) + v(q5)*v(shape5))
 
 * MICROCONTROLLER

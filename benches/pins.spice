@@ -21,6 +21,13 @@ vtestpin test_drive 0 pwl(0 0 {t_test} 0 {t_test+2n} {vddd} {t_test+1u} {vddd} {
 rtestpin test_drive test 100
 
 * CHANNEL
-cdet in 0 10p
+* The detector returns to the macro's vdd pin, the rail that the CSA input is referred to. Both supply pins
+* follow the bench supplies through disturbance sources that stay at 0 V unless a bench drives their
+* control nodes (the supply bench).
+cdet in vdd_pin 10p
 vdet det in 0
-xchip vdd 0 vddd in ibias vtest out clk rst_n enable test read_done ready valid timeout kispdh
+rdisturb_vdd disturb_vdd 0 1
+rdisturb_vss disturb_vss 0 1
+edisturb_vdd vdd_pin vdd disturb_vdd 0 1
+edisturb_vss vss_pin 0 disturb_vss 0 1
+xchip vdd_pin vss_pin vddd in ibias vtest out clk rst_n enable test read_done ready valid timeout kispdh

@@ -5,7 +5,7 @@ kispdh power: supply current while armed, then powered down
 .param t_disable=12u t_bias_off=12u
 
 * MICROCONTROLLER
-idle 0 det 0
+idle vdd_pin det 0
 xmcu vdd 0 clk valid out adc vpre read_done kispdh_mcu
 vpre vpre 0 0.4
 

@@ -5,8 +5,8 @@ kispdh refresh: a pulse that arrives while the hold is refreshed, then a pulse a
 
 * DETECTOR PULSES
 * The channel arms at 7.45 us and refreshes 1024 cycles later, at 71.45 us.
-iearly 0 det pulse(0 {235f/(pulse_width+2n)} 71.3u 2n 2n {pulse_width} 1)
-ilate 0 det pulse(0 {125f/(pulse_width+2n)} 80.5u 2n 2n {pulse_width} 1)
+iearly vdd_pin det pulse(0 {235f/(pulse_width+2n)} 71.3u 2n 2n {pulse_width} 1)
+ilate vdd_pin det pulse(0 {125f/(pulse_width+2n)} 80.5u 2n 2n {pulse_width} 1)
 
 * MICROCONTROLLER
 xmcu vdd 0 clk valid out adc vpre read_done kispdh_mcu

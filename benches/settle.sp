@@ -5,8 +5,8 @@ kispdh settle: a large pulse during SETTLE that must be discarded, then a pulse 
 
 * DETECTOR PULSES
 * The first starts 32 cycles into SETTLE and peaks while S5 and S6 are still closed.
-iearly 0 det pulse(0 {235f/(pulse_width+2n)} 5.4u 2n 2n {pulse_width} 1)
-ilate 0 det pulse(0 {125f/(pulse_width+2n)} 14.5u 2n 2n {pulse_width} 1)
+iearly vdd_pin det pulse(0 {235f/(pulse_width+2n)} 5.4u 2n 2n {pulse_width} 1)
+ilate vdd_pin det pulse(0 {125f/(pulse_width+2n)} 14.5u 2n 2n {pulse_width} 1)
 
 * MICROCONTROLLER
 xmcu vdd 0 clk valid out adc vpre read_done kispdh_mcu

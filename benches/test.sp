@@ -5,7 +5,7 @@ kispdh test: one injection requested before the channel arms
 .param t_test=5u
 
 * MICROCONTROLLER
-idle 0 det 0
+idle vdd_pin det 0
 xmcu vdd 0 clk valid out adc vpre read_done kispdh_mcu
 vpre vpre 0 0.4
 

@@ -9,7 +9,7 @@ kispdh wake: the earliest pulse after power-down release that is held within 8 m
 * control block moves between trials while the run is stopped.
 .param t_disable=13.7u enable_period=16u
 varrival arrival 0 8.9u
-bpulse 0 det i = {80f/pulse_width} * max(0, min(1, min((time - v(arrival))/2n,
+bpulse vdd_pin det i = {80f/pulse_width} * max(0, min(1, min((time - v(arrival))/2n,
 + (v(arrival) + pulse_width + 2n - time)/2n)))
 
 * MICROCONTROLLER

@@ -16,24 +16,24 @@ C {ipin.sym} -1200 -880 0 0 {lab=ibias}
 T {CSA: folded cascode, PMOS input, Cf = 2 x 100 fF cap_cmim, PMOS feedback resistor} -1200 -1400 0 0 0.4 0.4 {}
 T {Junction areas: as/ad left at 0, so the kit subcircuits compute them from w and ng} -1200 -1350 0 0 0.3 0.3 {}
 T {Every internal net carries a 5 fF cparasitic wire load} -1200 -1310 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -800 0 0 {name=M1 l=0.4u w=1000u ng=100 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -800 0 0 {name=M1 l=0.4u w=1500u ng=150 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -770 0 0 {lab=fold}
 C {lab_pin.sym} -20 -800 0 0 {lab=in}
 C {lab_pin.sym} 20 -830 0 0 {lab=vdd}
 C {lab_pin.sym} 20 -800 0 0 {lab=vdd}
-T {input 1000u/0.4u at 120 uA: gm > 2 mS, W*L = 400 um2 for 1/f} 50 -765 0 0 0.2 0.2 {}
+T {input 1500u/0.4u at 180 uA: gm 3.4 mS for the charge loss into R1, W*L = 600 um2 for 1/f} 50 -765 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -500 0 0 {name=M2 l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -530 0 0 {lab=out}
 C {lab_pin.sym} -20 -500 0 0 {lab=vcn}
 C {lab_pin.sym} 20 -470 0 0 {lab=fold}
 C {lab_pin.sym} 20 -500 0 0 {lab=vss}
 T {cascode, weak inversion: low Vdsat, fast folding node} 50 -465 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=M3 l=6u w=52u ng=26 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=M3 l=6u w=78u ng=39 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 0 {lab=fold}
 C {lab_pin.sym} -20 -200 0 0 {lab=vbnf}
 C {lab_pin.sym} 20 -170 0 0 {lab=vss}
 C {lab_pin.sym} 20 -200 0 0 {lab=vss}
-T {sink 26 x ref, high Vov: low gm, low noise} 50 -165 0 0 0.2 0.2 {}
+T {sink 39 x ref, high Vov: low gm, low noise} 50 -165 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -800 0 0 {name=M4 l=1u w=33.6u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -770 0 0 {lab=pc}
 C {lab_pin.sym} 380 -800 0 0 {lab=vbp}

@@ -69,30 +69,76 @@ C {lab_pin.sym} 880 -1100 0 0 {lab=vbps}
 C {lab_pin.sym} 920 -1130 0 0 {lab=vdd}
 C {lab_pin.sym} 920 -1100 0 0 {lab=vdd}
 T {40 uA, low Vdsat for 2.7 V at vdd = 3.0 V} 950 -1065 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 -800 0 0 {name=C1 model=cap_cmim w=17.27u l=17.27u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 -800 0 0 {name=CC model=cap_cmim w=17.27u l=17.27u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -830 0 0 {lab=n1}
 C {lab_pin.sym} 1200 -770 0 0 {lab=nz}
 T {Miller Cc 0.45 pF} 1230 -765 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 -800 0 0 {name=R1 w=0.5u l=4.9u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 -800 0 0 {name=RZ w=0.5u l=4.9u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -830 0 0 {lab=nz}
 C {lab_pin.sym} 1400 -770 0 0 {lab=out}
 T {Rz, zero into the left half plane} 1430 -765 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 -800 0 0 {name=R2 w=0.5u l=1769u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 -800 0 0 {name=R1 w=0.5u l=840u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 -830 0 0 {lab=in}
 C {lab_pin.sym} 1800 -770 0 0 {lab=x}
-T {R1 909k} 1830 -765 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 -800 0 0 {name=C2 model=cap_cmim w=27.03u l=27.03u m=1 spiceprefix=X}
+T {R1 437k: CSA gm R1 keeps the charge loss under 3%; own RC 35 ns, one strip} 1830 -765 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 -800 0 0 {name=C1 model=cap_cmim w=38.23u l=38.23u m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 -830 0 0 {lab=vm}
 C {lab_pin.sym} 2000 -770 0 0 {lab=x}
-T {C1 1.1 pF} 2030 -765 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2200 -800 0 0 {name=C3 model=cap_cmim w=11.20u l=11.20u m=1 spiceprefix=X}
+T {C1 2.2 pF: R1 C1 = 0.96 us} 2030 -765 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2200 -800 0 0 {name=C2 model=cap_cmim w=17.6u l=17.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 2200 -830 0 0 {lab=vm}
 C {lab_pin.sym} 2200 -770 0 0 {lab=out}
-T {C2 190 fF: C1/C2 = 5.8, 2e plus the loop-gain loss} 2230 -765 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2400 -800 0 0 {name=R3 w=0.5u l=10243u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2400 -830 0 0 {lab=vm}
-C {lab_pin.sym} 2400 -770 0 0 {lab=out}
-T {R2 C2 = 1 us} 2430 -765 0 0 0.2 0.2 {}
+T {C2 0.47 pF: R2's own capacitance takes about C/6 off it; 10 mV/fC at the peak} 2230 -765 0 0 0.2 0.2 {}
+T {R2 2.5 MOhm, 4865u of rppd drawn as 16 equal segments: its own RC is 1.2 us, so the strip is a distributed line} 1200 -60 0 0 0.3 0.3 {}
+T {16 and 32 segments agree within 0.2% on the charge gain} 1200 -30 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 1200 100 0 0 {name=R2_1 w=0.5u l=304.0625u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 70 0 0 {lab=vm}
+C {lab_pin.sym} 1200 130 0 0 {lab=r2_1}
+C {sg13g2_pr/rppd.sym} 1350 100 0 0 {name=R2_2 w=0.5u l=304.0625u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1350 70 0 0 {lab=r2_1}
+C {lab_pin.sym} 1350 130 0 0 {lab=r2_2}
+C {sg13g2_pr/rppd.sym} 1500 100 0 0 {name=R2_3 w=0.5u l=304.0625u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 70 0 0 {lab=r2_2}
+C {lab_pin.sym} 1500 130 0 0 {lab=r2_3}
+C {sg13g2_pr/rppd.sym} 1650 100 0 0 {name=R2_4 w=0.5u l=304.0625u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1650 70 0 0 {lab=r2_3}
+C {lab_pin.sym} 1650 130 0 0 {lab=r2_4}
+C {sg13g2_pr/rppd.sym} 1800 100 0 0 {name=R2_5 w=0.5u l=304.0625u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 70 0 0 {lab=r2_4}
+C {lab_pin.sym} 1800 130 0 0 {lab=r2_5}
+C {sg13g2_pr/rppd.sym} 1950 100 0 0 {name=R2_6 w=0.5u l=304.0625u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1950 70 0 0 {lab=r2_5}
+C {lab_pin.sym} 1950 130 0 0 {lab=r2_6}
+C {sg13g2_pr/rppd.sym} 2100 100 0 0 {name=R2_7 w=0.5u l=304.0625u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 70 0 0 {lab=r2_6}
+C {lab_pin.sym} 2100 130 0 0 {lab=r2_7}
+C {sg13g2_pr/rppd.sym} 2250 100 0 0 {name=R2_8 w=0.5u l=304.0625u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2250 70 0 0 {lab=r2_7}
+C {lab_pin.sym} 2250 130 0 0 {lab=r2_8}
+C {sg13g2_pr/rppd.sym} 2400 100 0 0 {name=R2_9 w=0.5u l=304.0625u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 70 0 0 {lab=r2_8}
+C {lab_pin.sym} 2400 130 0 0 {lab=r2_9}
+C {sg13g2_pr/rppd.sym} 2550 100 0 0 {name=R2_10 w=0.5u l=304.0625u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2550 70 0 0 {lab=r2_9}
+C {lab_pin.sym} 2550 130 0 0 {lab=r2_10}
+C {sg13g2_pr/rppd.sym} 2700 100 0 0 {name=R2_11 w=0.5u l=304.0625u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2700 70 0 0 {lab=r2_10}
+C {lab_pin.sym} 2700 130 0 0 {lab=r2_11}
+C {sg13g2_pr/rppd.sym} 2850 100 0 0 {name=R2_12 w=0.5u l=304.0625u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2850 70 0 0 {lab=r2_11}
+C {lab_pin.sym} 2850 130 0 0 {lab=r2_12}
+C {sg13g2_pr/rppd.sym} 3000 100 0 0 {name=R2_13 w=0.5u l=304.0625u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3000 70 0 0 {lab=r2_12}
+C {lab_pin.sym} 3000 130 0 0 {lab=r2_13}
+C {sg13g2_pr/rppd.sym} 3150 100 0 0 {name=R2_14 w=0.5u l=304.0625u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3150 70 0 0 {lab=r2_13}
+C {lab_pin.sym} 3150 130 0 0 {lab=r2_14}
+C {sg13g2_pr/rppd.sym} 3300 100 0 0 {name=R2_15 w=0.5u l=304.0625u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3300 70 0 0 {lab=r2_14}
+C {lab_pin.sym} 3300 130 0 0 {lab=r2_15}
+C {sg13g2_pr/rppd.sym} 3450 100 0 0 {name=R2_16 w=0.5u l=304.0625u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3450 70 0 0 {lab=r2_15}
+C {lab_pin.sym} 3450 130 0 0 {lab=out}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -400 0 0 {name=M10 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -370 0 0 {lab=x}
 C {lab_pin.sym} 1780 -400 0 0 {lab=bl_b}
