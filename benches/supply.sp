@@ -4,24 +4,26 @@ kispdh supply: 10 mV steps on vdd and vss while armed and in READ, and a 100 mV 
 .include $ROOT/benches/pins.spice
 
 * DETECTOR PULSES
-* Two 125 fC pulses (holds near 1.5 V); the channel arms at 7.45 us and again about 9.7 us after each pulse.
-ifirst vdd_pin det pulse(0 {125f/(pulse_width+2n)} 10.5u 2n 2n {pulse_width} 1)
-isecond vdd_pin det pulse(0 {125f/(pulse_width+2n)} 20.4u 2n 2n {pulse_width} 1)
+* Two 125 fC pulses (holds near 1.5 V); the channel arms at 7.45 us and again about 10 us after each pulse.
+ifirst vdd_pin det pulse(0 {125f/(pulse_width+2n)} 10.7u 2n 2n {pulse_width} 1)
+isecond vdd_pin det pulse(0 {125f/(pulse_width+2n)} 20.9u 2n 2n {pulse_width} 1)
 
 * MICROCONTROLLER
-* The ADC capacitor is precharged near the hold, so that the READ figures show the supply and not settling.
-xmcu vdd 0 clk valid out adc vpre read_done kispdh_mcu
-vpre vpre 0 1.5
+* The ADC capacitor returns to the macro's vss pin, against which it samples. It is precharged to the output
+* itself, so that closing its switch 0.5 us into READ moves nothing and the READ figures show only the supply.
+xmcu vdd vss_pin clk valid out adc vpre read_done kispdh_mcu
+bpre vpre 0 v = v(out)
 
 * ARMED STEPS
-* vdd falls and vss rises, the directions that push the shaper output up towards the capture threshold
-vstep_vdd_armed step_vdd_armed 0 pwl(0 0 7.7u 0 7.71u -10m)
-vstep_vss_armed step_vss_armed 0 pwl(0 0 9.0u 0 9.01u 10m)
+* vdd falls and vss rises, the directions that push the shaper output up towards the capture threshold. Each
+* returns 1 us later, near the shaper's peak, so that the two responses do not add.
+vstep_vdd_armed step_vdd_armed 0 pwl(0 0 7.6u 0 7.61u -10m 8.6u -10m 8.61u 0)
+vstep_vss_armed step_vss_armed 0 pwl(0 0 9.1u 0 9.11u 10m 10.1u 10m 10.11u 0)
 
 * READ TRIGGERS
-* valid rises 3 cycles into READ, so a tap of valid delayed by 5 cycles is 0.5 us into READ. vdd steps back
-* up 0.5 us into the first READ and vss steps back down 1.0 us into it; vdd ramps by 100 mV over 1 us
-* from 0.875 us into the second READ, towards the middle of the supply range.
+* valid rises 3 cycles into READ, so a tap of valid delayed by 5 cycles is 0.5 us into READ. vdd steps down
+* 0.5 us into the first READ and vss steps up 1.0 us into it; vdd ramps by 100 mV over 1 us from 0.875 us
+* into the second READ, towards the middle of the supply range.
 .param ramp_volts = {vdd > 3.45 ? -0.1 : 0.1}
 .model supply_in adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=0.1n fall_delay=0.1n)
 .model supply_flop d_dff(clk_delay=0.2n set_delay=0.2n reset_delay=0.2n rise_delay=0.2n fall_delay=0.2n)
@@ -50,8 +52,8 @@ asteps [vdd_read vss_read] [step_vdd_read step_vss_read] supply_step
 aramp_out [ramp] [ramp_vdd] supply_ramp
 
 * PIN DISTURBANCES
-bdisturb_vdd disturb_vdd 0 v = v(step_vdd_armed) + 10m*v(step_vdd_read) + {ramp_volts}*v(ramp_vdd)
-bdisturb_vss disturb_vss 0 v = v(step_vss_armed) - 10m*v(step_vss_read)
+bdisturb_vdd disturb_vdd 0 v = v(step_vdd_armed) - 10m*v(step_vdd_read) + {ramp_volts}*v(ramp_vdd)
+bdisturb_vss disturb_vss 0 v = v(step_vss_armed) + 10m*v(step_vss_read)
 
 .control
 set num_threads=1
@@ -59,7 +61,7 @@ set num_threads=1
 set xtrtol=7
 save i(vdet) v(xchip.inj) v(xchip.xanalog.shaper_out) v(xchip.xanalog.xpdh.hold) v(out) v(adc) v(valid)
 + v(xmcu.sample) v(timeout) v(xchip.xanalog.csa_out) v(disturb_vdd) v(disturb_vss)
-tran 5n 24.5u 0 20n
+tran 5n 24.6u 0 20n
 let det = i(vdet)
 let inj = v(xchip.inj)
 let shaper = v(xchip.xanalog.shaper_out)

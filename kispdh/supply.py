@@ -12,6 +12,7 @@ STEP_LEVEL = 5e-3         # half of a 10 mV step
 BEFORE = 20e-9            # a reference point this far ahead of an edge
 PULSES = 2
 SIGNALS = ["det", "shaper", "hold", "out", "adc", "valid", "sample", "csa", "disturb_vdd", "disturb_vss"]
+LOCAL = ["shaper", "hold", "out", "adc", "csa"]    # the macro's own levels, taken against its vss pin
 
 
 def _first(times, after, what):
@@ -53,6 +54,8 @@ def captures(waves):
 
 
 def supply(waves):
+    for name in LOCAL:
+        waves.columns[name] = waves[name] - waves["disturb_vss"]
     time, out = waves.time, waves["out"]
     pulses, reads, false = captures(waves)
     print(f"false_captures = {false}")
@@ -63,18 +66,20 @@ def supply(waves):
     vdd, vss = waves["disturb_vdd"], waves["disturb_vss"]
 
     # ARMED STEPS
-    vdd_armed = _first(ev.crossings(time, vdd, -STEP_LEVEL, "fall"), time[0], "vdd step while armed")
-    vss_armed = _first(ev.crossings(time, vss, STEP_LEVEL, "rise"), time[0], "vss step while armed")
+    vdd_falls = ev.crossings(time, vdd, -STEP_LEVEL, "fall")
+    vss_rises = ev.crossings(time, vss, STEP_LEVEL, "rise")
+    vdd_armed = _first(vdd_falls, time[0], "vdd step while armed")
+    vss_armed = _first(vss_rises, time[0], "vss step while armed")
     start = min(vdd_armed, vss_armed)
     if max(vdd_armed, vss_armed) > pulses[0]:
-        raise MeasureError("an armed step comes after the first pulse")
+        raise MeasureError("no step on vdd or on vss comes before the first pulse")
     baseline = ev.mean(time, waves["shaper"], start - 0.2e-6, start - BEFORE)
     excursion = ev.maximum(time, waves["shaper"], start, pulses[0]) - baseline
     print(f"armed_shaper_mv = {1e3 * excursion:.3f}")
 
     # STEPS IN THE FIRST READ
-    vdd_read = _first(ev.crossings(time, vdd, -STEP_LEVEL, "rise"), vdd_armed, "vdd step in READ")
-    vss_read = _first(ev.crossings(time, vss, STEP_LEVEL, "fall"), vss_armed, "vss step in READ")
+    vdd_read = _first(vdd_falls, pulses[0], "vdd step in READ")
+    vss_read = _first(vss_rises, pulses[0], "vss step in READ")
     _inside(vdd_read, first, "vdd step")
     _inside(vss_read, first, "vss step")
     if vss_read < vdd_read + 0.3e-6:
@@ -86,12 +91,14 @@ def supply(waves):
     print(f"read_vss_step_mv = {1e3 * (sampled - before_vss):.4f}")
 
     # RAMP IN THE SECOND READ
-    level = ev.value_at(time, vdd, second[1])
-    if abs(level) < 0.05:
-        raise MeasureError(f"vdd moved by {1e3 * level:.1f} mV in the second READ, not by a 100 mV ramp")
-    edge = "rise" if level > 0 else "fall"
-    ramp_start = _first(ev.crossings(time, vdd, 0.05 * level, edge), second[0], "start of the vdd ramp")
-    ramp_end = _first(ev.crossings(time, vdd, 0.95 * level, edge), ramp_start, "end of the vdd ramp")
+    end = _sample_end(waves, second)
+    level = ev.value_at(time, vdd, second[0])
+    change = ev.value_at(time, vdd, end) - level
+    if abs(change) < 0.05:
+        raise MeasureError(f"vdd moved by {1e3 * change:.1f} mV in the second READ, not by a 100 mV ramp")
+    edge = "rise" if change > 0 else "fall"
+    ramp_start = _first(ev.crossings(time, vdd, level + 0.05 * change, edge), second[0], "start of the vdd ramp")
+    ramp_end = _first(ev.crossings(time, vdd, level + 0.95 * change, edge), ramp_start, "end of the vdd ramp")
     _inside(ramp_start, second, "vdd ramp")
     _inside(ramp_end, second, "vdd ramp")
     span = (ramp_start - 0.1e-6, ramp_end + 0.1e-6)
@@ -99,7 +106,6 @@ def supply(waves):
     output = ev.value_at(time, out, span[1]) - ev.value_at(time, out, span[0])
     amplifier = ev.value_at(time, waves["csa"], span[1]) - ev.value_at(time, waves["csa"], span[0])
     peak = ev.maximum(time, waves["shaper"], pulses[1], second[0])
-    end = _sample_end(waves, second)
     sampled = ev.value_at(time, waves["adc"], end)
     hold = ev.value_at(time, waves["hold"], end)
     print(f"ramp_mv = {1e3 * moved:.2f}")

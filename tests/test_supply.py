@@ -27,17 +27,21 @@ class SupplyRun:
             s["shaper"][after] += 1.25 * scaled * np.exp(1 - scaled)
             s["valid"][(t >= read) & (t < read + 2.2e-6)] = 1.2
             s["sample"][(t >= read + 0.5e-6) & (t < read + 2.0e-6)] = 3.3
-        s["disturb_vdd"] = self._step(7.7e-6, -10e-3) + self._step(12.2e-6, 10e-3)
+        s["disturb_vdd"] = self._step(7.6e-6, -10e-3) + self._step(8.6e-6, 10e-3) + self._step(12.2e-6, -10e-3)
         s["disturb_vdd"] += ramp * np.clip((t - 22.675e-6) / 1e-6, 0, 1)
-        s["disturb_vss"] = self._step(9.0e-6, 10e-3) + self._step(12.7e-6, -10e-3)
+        s["disturb_vss"] = self._step(9.1e-6, 10e-3) + self._step(10.1e-6, -10e-3) + self._step(12.7e-6, 10e-3)
 
         # the held peak, moved by the steps in the first READ and by the ramp through ratio
         s["hold"] += 1.5
         first_read = t < 14.1e-6
         s["out"] += 1.5 + first_read * (vdd_move * (t > 12.2e-6) + vss_move * (t > 12.7e-6))
-        s["out"] += ratio * np.where(t > 20e-6, s["disturb_vdd"], 0)
-        s["csa"] += s["disturb_vdd"]
+        s["out"] += ratio * np.where(t > 20e-6, s["disturb_vdd"] + 10e-3, 0)
+        s["csa"] += np.where(t > 20e-6, s["disturb_vdd"] + 10e-3, 0)
         s["adc"] = s["out"].copy()
+
+        # the bench sees every level of the macro through its vss pin
+        for name in ["shaper", "hold", "out", "adc", "csa"]:
+            s[name] += s["disturb_vss"]
 
     def _step(self, when, height):
         return height * np.clip((self.time - when) / 10e-9, 0, 1)
@@ -90,9 +94,15 @@ def test_capture_while_armed_is_counted(tmp_path, capsys):
 
 def test_step_outside_read_fails(tmp_path):
     run = SupplyRun()
-    run.signals["disturb_vss"] = run._step(9.0e-6, 10e-3) + run._step(15.0e-6, -10e-3)
+    run.signals["disturb_vss"] = run._step(9.1e-6, 10e-3) + run._step(10.1e-6, -10e-3) + run._step(15.0e-6, 10e-3)
     with pytest.raises(MeasureError):
         supply.supply(read(run.write(tmp_path) / "waves.dat", supply.SIGNALS))
+
+
+def test_levels_are_taken_against_the_vss_pin(tmp_path, capsys):
+    # a macro that follows its vss pin exactly shows no move in READ
+    result = figures(SupplyRun(vss_move=0).write(tmp_path), capsys)
+    assert result["read_vss_step_mv"] == pytest.approx(0, abs=0.01)
 
 
 def test_missing_ramp_fails(tmp_path):

@@ -17,11 +17,18 @@ T {CSA: folded cascode, PMOS input, Cf = 2 x 100 fF cap_cmim, PMOS feedback resi
 T {Junction areas: as/ad left at 0, so the kit subcircuits compute them from w and ng} -1200 -1350 0 0 0.3 0.3 {}
 T {Every internal net carries a 5 fF cparasitic wire load} -1200 -1310 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -800 0 0 {name=M1 l=0.4u w=1500u ng=150 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -770 0 0 {lab=fold}
+C {lab_pin.sym} 20 -770 0 0 {lab=d1}
 C {lab_pin.sym} -20 -800 0 0 {lab=in}
 C {lab_pin.sym} 20 -830 0 0 {lab=vdd}
 C {lab_pin.sym} 20 -800 0 0 {lab=vdd}
 T {input 1500u/0.4u at 180 uA: gm 3.4 mS for the charge loss into R1, W*L = 600 um2 for 1/f} 50 -765 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -1100 0 0 {name=M74 l=0.4u w=300u ng=30 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -1070 0 0 {lab=fold}
+C {lab_pin.sym} -20 -1100 0 0 {lab=vcp}
+C {lab_pin.sym} 20 -1130 0 0 {lab=d1}
+C {lab_pin.sym} 20 -1100 0 0 {lab=vdd}
+T {input cascode on vcp, weak inversion: M1's drain follows vdd, so its 0.3 pF gate-drain overlap moves no charge} 50 -1065 0 0 0.2 0.2 {}
+T {when vdd or vss steps; leaves about 0.4 V on M1} 50 -1045 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -500 0 0 {name=M2 l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -530 0 0 {lab=out}
 C {lab_pin.sym} -20 -500 0 0 {lab=vcn}
@@ -488,5 +495,8 @@ C {sg13g2_pr/cap_cpara.sym} -680 4400 0 0 {name=CP23 model=cparasitic C=5f spice
 C {lab_pin.sym} -680 4370 0 0 {lab=vbnf}
 C {lab_pin.sym} -680 4430 0 0 {lab=vss}
 C {sg13g2_pr/cap_cpara.sym} -420 4400 0 0 {name=CP24 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -160 4400 0 0 {name=CP25 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} -160 4370 0 0 {lab=d1}
+C {lab_pin.sym} -160 4430 0 0 {lab=vss}
 C {lab_pin.sym} -420 4370 0 0 {lab=vcm}
 C {lab_pin.sym} -420 4430 0 0 {lab=vss}

@@ -85,10 +85,10 @@ C {sg13g2_pr/cap_cmim.sym} 2000 -800 0 0 {name=C1 model=cap_cmim w=38.23u l=38.2
 C {lab_pin.sym} 2000 -830 0 0 {lab=vm}
 C {lab_pin.sym} 2000 -770 0 0 {lab=x}
 T {C1 2.2 pF: R1 C1 = 0.96 us} 2030 -765 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2200 -800 0 0 {name=C2 model=cap_cmim w=17.6u l=17.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2200 -800 0 0 {name=C2 model=cap_cmim w=17.8u l=17.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 2200 -830 0 0 {lab=vm}
 C {lab_pin.sym} 2200 -770 0 0 {lab=out}
-T {C2 0.47 pF: R2's own capacitance takes about C/6 off it; 10 mV/fC at the peak} 2230 -765 0 0 0.2 0.2 {}
+T {C2 0.48 pF: R2's own capacitance takes about C/6 off it; 10 mV/fC at the peak} 2230 -765 0 0 0.2 0.2 {}
 T {R2 2.5 MOhm, 4865u of rppd drawn as 16 equal segments: its own RC is 1.2 us, so the strip is a distributed line} 1200 -60 0 0 0.3 0.3 {}
 T {16 and 32 segments agree within 0.2% on the charge gain} 1200 -30 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 1200 100 0 0 {name=R2_1 w=0.5u l=304.0625u model=rppd body=vss spiceprefix=X b=0 m=1}
