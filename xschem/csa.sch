@@ -24,10 +24,10 @@ C {lab_pin.sym} 20 -800 0 0 {lab=vdd}
 T {input 1500u/0.4u at 180 uA: gm 3.4 mS for the charge loss into R1, W*L = 600 um2 for 1/f} 50 -765 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -1100 0 0 {name=M74 l=0.4u w=300u ng=30 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -1070 0 0 {lab=fold}
-C {lab_pin.sym} -20 -1100 0 0 {lab=vcp}
+C {lab_pin.sym} -20 -1100 0 0 {lab=vci}
 C {lab_pin.sym} 20 -1130 0 0 {lab=d1}
 C {lab_pin.sym} 20 -1100 0 0 {lab=vdd}
-T {input cascode on vcp, weak inversion: M1's drain follows vdd, so its 0.3 pF gate-drain overlap moves no charge} 50 -1065 0 0 0.2 0.2 {}
+T {input cascode, weak inversion: M1's drain follows vdd, so its 0.3 pF gate-drain overlap moves no charge} 50 -1065 0 0 0.2 0.2 {}
 T {when vdd or vss steps; leaves about 0.4 V on M1} 50 -1045 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -500 0 0 {name=M2 l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -530 0 0 {lab=out}
@@ -500,3 +500,23 @@ C {lab_pin.sym} -160 4370 0 0 {lab=d1}
 C {lab_pin.sym} -160 4430 0 0 {lab=vss}
 C {lab_pin.sym} -420 4370 0 0 {lab=vcm}
 C {lab_pin.sym} -420 4430 0 0 {lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1000 200 0 0 {name=M75 l=6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -980 170 0 0 {lab=vci}
+C {lab_pin.sym} -1020 200 0 0 {lab=ibias}
+C {lab_pin.sym} -980 230 0 0 {lab=vss}
+C {lab_pin.sym} -980 200 0 0 {lab=vss}
+T {5 uA leg} -950 235 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1000 -800 0 0 {name=M76 l=3u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -980 -770 0 0 {lab=vci}
+C {lab_pin.sym} -1020 -800 0 0 {lab=vci}
+C {lab_pin.sym} -980 -830 0 0 {lab=vdd}
+C {lab_pin.sym} -980 -800 0 0 {lab=vdd}
+T {input cascode bias, its own leg: settles with the bias, ahead of the CSA reset's release} -950 -765 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1000 700 0 0 {name=M77 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -980 730 0 0 {lab=vci}
+C {lab_pin.sym} -1020 700 0 0 {lab=pd_b}
+C {lab_pin.sym} -980 670 0 0 {lab=vdd}
+C {lab_pin.sym} -980 700 0 0 {lab=vdd}
+C {sg13g2_pr/cap_cpara.sym} 100 4400 0 0 {name=CP26 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 100 4370 0 0 {lab=vci}
+C {lab_pin.sym} 100 4430 0 0 {lab=vss}
