@@ -4,9 +4,10 @@ kispdh supply: 10 mV steps on vdd and vss while armed and in READ, and a 100 mV 
 .include $ROOT/benches/pins.spice
 
 * DETECTOR PULSES
-* Two 125 fC pulses (holds near 1.5 V); the channel arms at 7.45 us and again about 10 us after each pulse.
-ifirst vdd_pin det pulse(0 {125f/(pulse_width+2n)} 10.7u 2n 2n {pulse_width} 1)
-isecond vdd_pin det pulse(0 {125f/(pulse_width+2n)} 20.9u 2n 2n {pulse_width} 1)
+* Two 125 fC pulses (holds near 1.5 V). The channel arms at 7.45 us, and again 10.2 us after the first pulse at
+* ss_cold; the second comes 0.8 us after that, past the 8 cycles in which a new capture is refused.
+ifirst vdd_pin det pulse(0 {125f/(pulse_width+2n)} 10.3u 2n 2n {pulse_width} 1)
+isecond vdd_pin det pulse(0 {125f/(pulse_width+2n)} 21.2u 2n 2n {pulse_width} 1)
 
 * MICROCONTROLLER
 * The ADC capacitor returns to the macro's vss pin, against which it samples. It is precharged to the output
@@ -18,7 +19,7 @@ bpre vpre 0 v = v(out)
 * vdd falls and vss rises, the directions that push the shaper output up towards the capture threshold. Each
 * returns 1 us later, near the shaper's peak, so that the two responses do not add.
 vstep_vdd_armed step_vdd_armed 0 pwl(0 0 7.6u 0 7.61u -10m 8.6u -10m 8.61u 0)
-vstep_vss_armed step_vss_armed 0 pwl(0 0 9.1u 0 9.11u 10m 10.1u 10m 10.11u 0)
+vstep_vss_armed step_vss_armed 0 pwl(0 0 8.9u 0 8.91u 10m 9.9u 10m 9.91u 0)
 
 * READ TRIGGERS
 * valid rises 3 cycles into READ, so a tap of valid delayed by 5 cycles is 0.5 us into READ. vdd steps down
@@ -61,7 +62,7 @@ set num_threads=1
 set xtrtol=7
 save i(vdet) v(xchip.inj) v(xchip.xanalog.shaper_out) v(xchip.xanalog.xpdh.hold) v(out) v(adc) v(valid)
 + v(xmcu.sample) v(timeout) v(xchip.xanalog.csa_out) v(disturb_vdd) v(disturb_vss)
-tran 5n 24.6u 0 20n
+tran 5n 25.2u 0 20n
 let det = i(vdet)
 let inj = v(xchip.inj)
 let shaper = v(xchip.xanalog.shaper_out)

@@ -18,6 +18,110 @@ Signal levels
 - The PMOS feedback resistor of the CSA recovers at about 0.75 V/ms, not 0.25 V/ms. The CSA is still reset before
   every capture.
 
+Detector return and supply coupling
+-----------------------------------
+
+The CSA input device is a PMOS with its source on vdd, so the input rests one source-gate voltage below vdd and
+follows it. With the detector returned to vss, a change of vdd pushed 10 pF times that change through Cf, a gain of
+about 51 from vdd to the CSA output. We keep the PMOS input and return the detector to vdd, so that the detector
+sees no change when vdd moves. An NMOS input on vss was rejected: it rests the input, and through the DC feedback
+device the output, about one Vgs above vss, where a positive charge leaves no room for the downward step (1.2 V at
+full scale). A separate detector-return pin would only bring out what vdd already is for the input device.
+
+The connection rule for the datasheet is: the detector, its bias and its decoupling return to the macro's vdd pin,
+never to vss or the board ground, and the ADC samples ``out`` against the macro's vss pin. Every bench returns the
+10 pF detector and its current source to the vdd pin (``vdd_pin`` in benches/pins.spice, ``vdd`` in the armed
+small-signal benches).
+
+What is left is the charge that other capacitance on the input moves when a supply moves:
+
+- The gate-drain overlap of M1 (about 0.3 pF at 1500 um) faced the folding node, which is held against vss. It made
+  the gain from vdd to the CSA output 2.9 after the return moved, and a 10 mV vdd step pushed the shaper 62 mV above
+  VBASE, past VBL. A PMOS cascode M74 now holds M1's drain a fixed voltage below vdd. Its gate has its own 5 uA bias
+  leg (M75, M76), because on the shared cascode line vcp it settled late at ss_cold, the input stage flooded the
+  folding node while the CSA reset was still closed, and the CSA was left at vdd when the reset opened.
+- The injection capacitor (100 fF) and the 20 fF wire load face vss. They stay, because the injector's bottom plate
+  must rest at vss to step a positive charge.
+
+The gain from vdd to the CSA output is now 1.6 (a 10 mV step moves it by 16 mV, scratch step deck on the armed
+channel at tt), and the shaper turns a 10 mV step on either rail into at most 33 mV above its baseline, against the
+50 mV from VBASE to VBL.
+
+In READ the hold side couples through the PDH core, which this change does not touch. The supply bench measures
+it (see Supply bench below).
+
+Shaper resistors as segments
+----------------------------
+
+The kit's rppd model puts a strip's capacitance to the substrate at its two ends. A strip 0.5 um wide has about
+514 ohm and 95 aF per um, so its own RC is 4.9e-14 s times its length in um squared. Where that exceeds a tenth of
+the time constant the resistor sets, we draw it as equal segments in series (only the wiring differs from one
+strip). Every rppd of the channel was checked:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - resistor
+     - length
+     - own RC
+     - time constant it sets
+     - drawn as
+   * - shaper
+     - R2 (feedback)
+     - 4865 um (was 10243 um)
+     - 1.16 us (was 5.1 us)
+     - R2 C2, 1 us
+     - 16 segments
+   * - shaper
+     - R1 (input)
+     - 840 um (was 1769 um)
+     - 34 ns (was 153 ns)
+     - R1 C1, 1 us
+     - one strip
+   * - shaper
+     - RZ (Miller zero)
+     - 4.9 um
+     - below 1 ps
+     - about 1 ns
+     - one strip
+   * - bias
+     - R1, R2
+     - 58.8 um, 117.9 um
+     - 0.17 ns, 0.68 ns
+     - mirror and decoupling, 10 ns or more
+     - one strip each
+   * - bias
+     - VBASE and VBL legs (R3 to R13)
+     - 5 and 6 strips of 19.4 um
+     - 0.46 ns and 0.66 ns per leg
+     - decoupling, 0.1 us or more
+     - as drawn
+   * - pdh_core
+     - RDN, RDP
+     - 3 um
+     - below 1 ps
+     - ns
+     - one strip
+
+Only the shaper's R2 needs segments. Drawn as 16 segments, the old R2 (10243 um, 5.2 MOhm) gave 15.8 mV/fC at a
+1.26 us peak with a 193 mV undershoot for 100 fC at tt, against 10.0 mV/fC and 1.07 us with the single strip
+(scratch front-end deck, detector on vdd).
+
+The redesign halves the shaper's impedances: R1 437 kOhm, C1 2.2 pF, R2 2.5 MOhm, C2 0.48 pF. R2's own RC falls by
+four, to 1.16 us. Its lowest-order effect is a negative capacitance of a sixth of the strip's capacitance (77 fF)
+across C2, which C2 carries on top of its 1 us value. Halving R1 would double the CSA's charge loss into the shaper,
+which goes as the input capacitance over Cf gm R1, so M1 is 1500 um wide at 180 uA (gm 3.1 to 4.1 mS over corners,
+was 2.3 mS at tt) and the sink M3 is 39 units. Scaling further was not tried: R2's own RC would reach a tenth of
+1 us only near 0.7 MOhm, which needs a CSA gm near 8 mS.
+
+SEGMENTS_TABLE
+
+Supply bench
+------------
+
+SUPPLY_TABLE
+
 Peak detector
 -------------
 

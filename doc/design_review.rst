@@ -155,3 +155,41 @@ Second reading
      - A request latched in ARMED after the injection cycle forces a refresh, and the injector steps 12 cycles
        after S5 reopens.
      - channel bench, whose test request comes 1.8 us after re-arm; the sequencer's own bench is not built yet.
+
+Review of the first channel
+---------------------------
+
+These cases were worked on the landed schematic, in simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The CSA input is referred to vdd but the detector returned to vss, so vdd reached the CSA output with a gain
+       of 51 and the shaper output with 143 at 160 kHz. A 1 mV, 10 ns fall of vdd made a false capture at tt.
+     - serious
+     - The detector returns to vdd (connection rule in the design notes), and a PMOS cascode keeps the input
+       device's drain on vdd. The gain from vdd to the CSA output is 1.6.
+     - supply bench, every corner: 10 mV steps on vdd and on vss while armed (row ``supply_armed_captures``).
+   * - C2
+     - In READ a 100 mV vdd ramp over 1 us moved a 1.5 V hold by -2.7 mV and the sampled output by -2.26 mV at
+       tt, through the PDH input pairs, and the CSA output fell 2.0 V.
+     - minor
+     - No change in the PDH core. The CSA output now moves 0.16 V with the ramp.
+     - supply bench, every corner: 10 mV steps 0.5 and 1.0 us into READ (rows ``supply_read_vdd_step`` and
+       ``supply_read_vss_step``), the ramp (row ``supply_read_ramp``), and the printed ``read_vdd_ratio``.
+   * - C3
+     - The shaper's R2 (10.2 mm of rppd, own RC 5.1 us) was simulated as a lumped strip. As 16 segments it peaked
+       at 1663 mV instead of 1049 mV for 100 fC at tt, 1.26 us instead of 1.07 us, with a 200 mV undershoot.
+     - serious
+     - Every rppd is checked, and R2 is drawn as 16 segments. The shaper's impedances are halved and C2 carries
+       the line's capacitance; the CSA input is widened to keep its charge loss under 3%.
+     - enc bench (charge gain, peaking, ENC and row ``csa_charge_loss``), test and stability benches, every
+       corner; 16 and 32 segments compared in the design notes.
+

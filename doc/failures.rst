@@ -143,3 +143,44 @@ Sign-off run on the lock file
 
 The first full CI run ended with SIGNOFF FAIL, because ``make check`` ran ``signoff run`` on every file in signoff/,
 the included limits file among them. The check target now leaves out ``*.limits.toml``.
+
+Detector returned to the wrong rail
+-----------------------------------
+
+The benches returned the 10 pF detector to vss while the CSA input device is a PMOS on vdd, so the input followed
+vdd and the detector pushed every change of vdd through Cf. The gain from vdd to the CSA output was 51, and a 1 mV,
+10 ns fall of vdd made a false capture at tt. The detector now returns to vdd, as the connection rule says, in
+every bench.
+
+Gate-drain overlap of the input device
+--------------------------------------
+
+With the detector on vdd, a 10 mV vdd step still moved the CSA output by 30 mV and the shaper by 62 mV, past VBL
+(supply bench and scratch step deck, tt). M1's 0.3 pF gate-drain overlap faced the folding node, which is held
+against vss. A PMOS cascode now keeps M1's drain a fixed voltage below vdd, and the step moves the CSA output by
+16 mV.
+
+CSA stuck at vdd after wake at ss_cold
+--------------------------------------
+
+The first input cascode took its gate from vcp, the bias of the output cascode. At ss_cold vcp was still 0.3 V
+high 3 us after power-down release, so the input stage sank too little and the reset loop dragged the input below
+its rest. When vcp settled, M1 flooded the folding node, and the CSA reset opened with the output at vdd and the
+input 0.2 V low, which only the GOhm feedback device could recover (supply bench, ss_cold, no pulse captured). The
+cascode gate now has a 5 uA leg of its own, and the CSA is settled at the reset's release.
+
+Shaper feedback resistor simulated as a lumped strip
+----------------------------------------------------
+
+The shaper's R2 was 10.2 mm of rppd with an own RC of 5.1 us, and the kit model lumps that capacitance at the two
+ends, where the OTA's virtual ground and output hide it. Drawn as 16 segments, the 100 fC response at tt peaked at
+1.58 V above the baseline instead of 1.0 V, with a 193 mV undershoot. The shaper's impedances are halved and R2 is
+drawn as 16 segments; C2 carries the line's negative capacitance.
+
+Supply bench read the ADC switch as a supply effect
+---------------------------------------------------
+
+The first supply bench precharged the ADC capacitor to a fixed 1.5 V. Its switch closes 0.5 us into READ, on the
+same edge as the vdd step, and the follower was still settling 0.5 us later, so the step read -1.46 mV at ff_hot
+where the supply alone moves the output by 0.3 mV. The bench now precharges the capacitor to the output itself and
+takes every level against the macro's vss pin, to which the ADC capacitor returns.
