@@ -9,8 +9,9 @@ are not kept in the project; the project's own benches are named where they made
 Signal levels
 -------------
 
-- The CSA output rests at vdd minus the source-gate voltage of its input device: 2.73 V at tt, 2.29 V at ss_cold and
-  3.17 V at ff_hot, not near 2.3 V at every corner. The PMOS cascode load keeps 50 to 60 mV above saturation at
+- The CSA input rests at vdd minus the source-gate voltage of its input device, and the output a few tens of mV
+  above it: the input sits at 2.71 V at tt, 2.27 V at ss_cold and 3.15 V at ff_hot (enc bench, 2026-12-21), not
+  near 2.3 V at every corner. The PMOS cascode load keeps 50 to 60 mV above saturation at
   ff_hot.
 - The shaper's baseline switch bypasses R1, which sits on the CSA side of C1, and shorts C2. VBASE is only the
   non-inverting input of the shaper OTA. A clamp of the C1-R1 node to VBASE would forward-bias its junction on a
@@ -115,12 +116,99 @@ which goes as the input capacitance over Cf gm R1, so M1 is 1500 um wide at 180 
 was 2.3 mS at tt) and the sink M3 is 39 units. Scaling further was not tried: R2's own RC would reach a tenth of
 1 us only near 0.7 MOhm, which needs a CSA gm near 8 mS.
 
-SEGMENTS_TABLE
+The response with the shaper redesigned and R2 as 16 segments, from ``signoff sim signoff/kispdh.toml enc`` at
+each corner on the schematic (2026-12-21). Charge gain and peaking come from a 10 fC pulse, the charge loss is
+the charge still on the detector at the peak of a 100 fC pulse:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - charge gain at the shaper peak (mV/fC)
+     - 10.09
+     - 9.17
+     - 11.16
+   * - peaking, from the middle of the charge (us)
+     - 1.04
+     - 1.24
+     - 0.87
+   * - ENC from .noise (e rms, limit 800)
+     - 377
+     - 333
+     - 421
+   * - CSA charge loss into the shaper (%, limit 3)
+     - 1.29
+     - 0.92
+     - 1.98
+
+The gain and peaking follow Cf and the passives' corners (cmim 0.9 and 1.1 of typical, rppd 234 and 286 ohm),
+as with the single strip, which gave 10.93 mV/fC at ff_hot. The injection capacitor tracks Cf, so the test-mode
+output stays close (see the test bench).
+
+Sixteen segments are enough. A copy of the enc bench with R2 drawn as 32 segments (scratch deck, tt, same day) gave
+10.104 mV/fC, 1.0438 us and 376.85 e, against 10.092 mV/fC, 1.0434 us and 376.85 e with 16: they agree within
+0.12%. The larger pulse peaked at 1.2662 V and 1.2650 V.
 
 Supply bench
 ------------
 
-SUPPLY_TABLE
+The supply bench (benches/supply.sp) runs the whole channel with the sequencer for 25.2 us. While armed, vdd falls
+by 10 mV and returns 1 us later, then vss rises by 10 mV and returns, each with 10 ns edges, in the directions that
+push the shaper towards VBL. Two 125 fC pulses follow. In the first READ, vdd steps down by 10 mV 0.5 us in and
+vss steps up by 10 mV 1.0 us in, so that the two moves are measured apart. In the second READ, vdd ramps by 100 mV
+over 1 us towards the middle of its range (down at ff_hot). Every level is taken against the macro's vss pin, and
+the ADC capacitor is precharged to the output so that its switch adds no settling of its own. Figures from
+``signoff sim signoff/kispdh.toml supply`` at each corner on the schematic (2026-12-21):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - limit
+   * - captures from the steps while armed
+     - 0
+     - 0
+     - 0
+     - 0
+   * - largest shaper excursion from those steps (mV)
+     - 33.0
+     - 28.5
+     - 32.9
+     - VBL is 50 mV up
+   * - output move, vdd step 0.5 us into READ (mV)
+     - -0.24
+     - -0.19
+     - -0.28
+     - within 1
+   * - output move, vss step 1.0 us into READ (mV)
+     - -0.72
+     - -0.67
+     - -0.75
+     - within 1
+   * - READ coupling from vdd to the output, ``read_vdd_ratio``
+     - 0.023
+     - 0.019
+     - 0.028
+     -
+   * - CSA output move during the ramp (mV)
+     - 156
+     - 157
+     - -159
+     -
+   * - sampled output minus shaper peak with the ramp (mV)
+     - 2.05
+     - 0.90
+     - -4.06
+     - within 8
+
+The vss step moves the output more than the vdd step in READ. That coupling lives in the PDH core and was not
+changed here.
 
 Peak detector
 -------------
