@@ -148,6 +148,11 @@ The gain and peaking follow Cf and the passives' corners (cmim 0.9 and 1.1 of ty
 as with the single strip, which gave 10.93 mV/fC at ff_hot. The injection capacitor tracks Cf, so the test-mode
 output stays close (see the test bench).
 
+The test injection (``signoff sim signoff/kispdh.toml test``, schematic, same day) holds 2.2560 V at tt, 2.2476 V at
+ss_cold and 2.2416 V at ff_hot, within 0.64% of tt, and 2.2456 to 2.2721 V over the 16 mismatch samples at tt. The
+stability bench gives the CSA 68.6 to 75.8 deg and the shaper 71.7 to 87.8 deg of phase margin over the three
+corners.
+
 Sixteen segments are enough. A copy of the enc bench with R2 drawn as 32 segments (scratch deck, tt, same day) gave
 10.104 mV/fC, 1.0438 us and 376.85 e, against 10.092 mV/fC, 1.0434 us and 376.85 e with 16: they agree within
 0.12%. The larger pulse peaked at 1.2662 V and 1.2650 V.
