@@ -7,7 +7,7 @@ kispdh power: supply current while armed, then powered down
 .param clock_cycles=196
 
 * MICROCONTROLLER
-idle 0 det 0
+idle vdd_pin det 0
 xmcu vdd 0 clk valid out adc vpre read_done kispdh_mcu
 vpre vpre 0 0.4
 

@@ -16,24 +16,31 @@ C {ipin.sym} -1200 -880 0 0 {lab=ibias}
 T {CSA: folded cascode, PMOS input, Cf = 2 x 100 fF cap_cmim, PMOS feedback resistor} -1200 -1400 0 0 0.4 0.4 {}
 T {Junction areas: as/ad left at 0, so the kit subcircuits compute them from w and ng} -1200 -1350 0 0 0.3 0.3 {}
 T {Every internal net carries a 5 fF cparasitic wire load} -1200 -1310 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -800 0 0 {name=M1 l=0.4u w=1000u ng=100 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -770 0 0 {lab=fold}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -800 0 0 {name=M1 l=0.4u w=1500u ng=150 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -770 0 0 {lab=d1}
 C {lab_pin.sym} -20 -800 0 0 {lab=in}
 C {lab_pin.sym} 20 -830 0 0 {lab=vdd}
 C {lab_pin.sym} 20 -800 0 0 {lab=vdd}
-T {input 1000u/0.4u at 120 uA: gm > 2 mS, W*L = 400 um2 for 1/f} 50 -765 0 0 0.2 0.2 {}
+T {input 1500u/0.4u at 180 uA: gm 3.4 mS for the charge loss into R1, W*L = 600 um2 for 1/f} 50 -765 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -1100 0 0 {name=M74 l=0.4u w=300u ng=30 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -1070 0 0 {lab=fold}
+C {lab_pin.sym} -20 -1100 0 0 {lab=vci}
+C {lab_pin.sym} 20 -1130 0 0 {lab=d1}
+C {lab_pin.sym} 20 -1100 0 0 {lab=vdd}
+T {input cascode, weak inversion: M1's drain follows vdd, so its 0.3 pF gate-drain overlap moves no charge} 50 -1065 0 0 0.2 0.2 {}
+T {when vdd or vss steps; leaves about 0.4 V on M1} 50 -1045 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -500 0 0 {name=M2 l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -530 0 0 {lab=out}
 C {lab_pin.sym} -20 -500 0 0 {lab=vcn}
 C {lab_pin.sym} 20 -470 0 0 {lab=fold}
 C {lab_pin.sym} 20 -500 0 0 {lab=vss}
 T {cascode, weak inversion: low Vdsat, fast folding node} 50 -465 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=M3 l=6u w=52u ng=26 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=M3 l=6u w=78u ng=39 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 0 {lab=fold}
 C {lab_pin.sym} -20 -200 0 0 {lab=vbnf}
 C {lab_pin.sym} 20 -170 0 0 {lab=vss}
 C {lab_pin.sym} 20 -200 0 0 {lab=vss}
-T {sink 26 x ref, high Vov: low gm, low noise} 50 -165 0 0 0.2 0.2 {}
+T {sink 39 x ref, high Vov: low gm, low noise} 50 -165 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -800 0 0 {name=M4 l=1u w=33.6u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -770 0 0 {lab=pc}
 C {lab_pin.sym} 380 -800 0 0 {lab=vbp}
@@ -488,5 +495,28 @@ C {sg13g2_pr/cap_cpara.sym} -680 4400 0 0 {name=CP23 model=cparasitic C=5f spice
 C {lab_pin.sym} -680 4370 0 0 {lab=vbnf}
 C {lab_pin.sym} -680 4430 0 0 {lab=vss}
 C {sg13g2_pr/cap_cpara.sym} -420 4400 0 0 {name=CP24 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -160 4400 0 0 {name=CP25 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} -160 4370 0 0 {lab=d1}
+C {lab_pin.sym} -160 4430 0 0 {lab=vss}
 C {lab_pin.sym} -420 4370 0 0 {lab=vcm}
 C {lab_pin.sym} -420 4430 0 0 {lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1000 200 0 0 {name=M75 l=6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -980 170 0 0 {lab=vci}
+C {lab_pin.sym} -1020 200 0 0 {lab=ibias}
+C {lab_pin.sym} -980 230 0 0 {lab=vss}
+C {lab_pin.sym} -980 200 0 0 {lab=vss}
+T {5 uA leg} -950 235 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1000 -800 0 0 {name=M76 l=3u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -980 -770 0 0 {lab=vci}
+C {lab_pin.sym} -1020 -800 0 0 {lab=vci}
+C {lab_pin.sym} -980 -830 0 0 {lab=vdd}
+C {lab_pin.sym} -980 -800 0 0 {lab=vdd}
+T {input cascode bias, its own leg: settles with the bias, ahead of the CSA reset's release} -950 -765 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1000 700 0 0 {name=M77 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -980 730 0 0 {lab=vci}
+C {lab_pin.sym} -1020 700 0 0 {lab=pd_b}
+C {lab_pin.sym} -980 670 0 0 {lab=vdd}
+C {lab_pin.sym} -980 700 0 0 {lab=vdd}
+C {sg13g2_pr/cap_cpara.sym} 100 4400 0 0 {name=CP26 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 100 4370 0 0 {lab=vci}
+C {lab_pin.sym} 100 4430 0 0 {lab=vss}
