@@ -275,13 +275,13 @@ T {The sink mirrors the ibias diode 26 times, so its gate is filtered below the 
 T {rst bypasses the filter, which is then settled before the reset opens.} -1200 1330 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 620 3200 0 0 {name=M39 l=200u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 3230 0 0 {lab=flt1}
-C {lab_pin.sym} 600 3200 0 0 {lab=pd}
+C {lab_pin.sym} 600 3200 0 0 {lab=vss}
 C {lab_pin.sym} 640 3170 0 0 {lab=ibias}
 C {lab_pin.sym} 640 3200 0 0 {lab=ibias}
-T {filter resistor, own well at ibias, off in power-down} 670 3235 0 0 0.2 0.2 {}
+T {filter resistor, own well at ibias, gate on vss: a gate on pd kicked ibias below vss at wake} 670 3235 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 880 3200 0 0 {name=M40 l=200u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 900 3230 0 0 {lab=flt2}
-C {lab_pin.sym} 860 3200 0 0 {lab=pd}
+C {lab_pin.sym} 860 3200 0 0 {lab=vss}
 C {lab_pin.sym} 900 3170 0 0 {lab=flt1}
 C {lab_pin.sym} 900 3200 0 0 {lab=ibias}
 C {sg13g2_pr/cap_cpara.sym} 1140 3200 0 0 {name=CP12 model=cparasitic C=5f spiceprefix=X}
@@ -289,7 +289,7 @@ C {lab_pin.sym} 1140 3170 0 0 {lab=flt1}
 C {lab_pin.sym} 1140 3230 0 0 {lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 3200 0 0 {name=M41 l=200u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 3230 0 0 {lab=flt3}
-C {lab_pin.sym} 1380 3200 0 0 {lab=pd}
+C {lab_pin.sym} 1380 3200 0 0 {lab=vss}
 C {lab_pin.sym} 1420 3170 0 0 {lab=flt2}
 C {lab_pin.sym} 1420 3200 0 0 {lab=ibias}
 C {sg13g2_pr/cap_cpara.sym} 1660 3200 0 0 {name=CP13 model=cparasitic C=5f spiceprefix=X}
@@ -297,7 +297,7 @@ C {lab_pin.sym} 1660 3170 0 0 {lab=flt2}
 C {lab_pin.sym} 1660 3230 0 0 {lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1920 3200 0 0 {name=M42 l=200u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1940 3230 0 0 {lab=flt4}
-C {lab_pin.sym} 1900 3200 0 0 {lab=pd}
+C {lab_pin.sym} 1900 3200 0 0 {lab=vss}
 C {lab_pin.sym} 1940 3170 0 0 {lab=flt3}
 C {lab_pin.sym} 1940 3200 0 0 {lab=ibias}
 C {sg13g2_pr/cap_cpara.sym} 2180 3200 0 0 {name=CP14 model=cparasitic C=5f spiceprefix=X}
@@ -305,7 +305,7 @@ C {lab_pin.sym} 2180 3170 0 0 {lab=flt3}
 C {lab_pin.sym} 2180 3230 0 0 {lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} -1200 3600 0 0 {name=M43 l=200u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -1180 3630 0 0 {lab=vbnf}
-C {lab_pin.sym} -1220 3600 0 0 {lab=pd}
+C {lab_pin.sym} -1220 3600 0 0 {lab=vss}
 C {lab_pin.sym} -1180 3570 0 0 {lab=flt4}
 C {lab_pin.sym} -1180 3600 0 0 {lab=ibias}
 C {sg13g2_pr/cap_cpara.sym} -940 3600 0 0 {name=CP15 model=cparasitic C=5f spiceprefix=X}
