@@ -227,3 +227,14 @@ The first supply bench precharged the ADC capacitor to a fixed 1.5 V. Its switch
 same edge as the vdd step, and the follower was still settling 0.5 us later, so the step read -1.46 mV at ff_hot
 where the supply alone moves the output by 0.3 mV. The bench now precharges the capacitor to the output itself and
 takes every level against the macro's vss pin, to which the ADC capacitor returns.
+
+Wake at ss_cold stopped at the CSA bias node
+--------------------------------------------
+
+With the bias and front-end changes together, the wake bench at ss_cold stopped with 'timestep too small' at
+``ib_csa`` at the second power-down release (32.45 us, ``signoff sim signoff/kispdh.toml wake --corner ss_cold``),
+in the nanosecond in which ``pd`` fell. The five PMOS devices of the CSA's bias filter had their gates on ``pd``
+and their n-well on the bias node, so the 3 V fall of ``pd`` pushed the charge of their 150 um2 of gate area into
+that node and drove its well junction forward. A copy of the run with a hold on the bias boost node stopped at the
+same point, and a copy with the filter gates on vss ran through. The filter gates are now on vss. In operation
+``pd`` is at vss, and in power-down the reset switches preset the filter, so nothing else changes.
