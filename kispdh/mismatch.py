@@ -86,6 +86,12 @@ class Sample:
             self.error = f"printed no {missing[0]} for each of its {count} captures"
 
 
+def failed(judged):
+    """A list item for each sample that did not run to the end."""
+    lines = [f"- {sample.name} failed: {sample.error}" for sample in judged if sample.error]
+    return lines + [""] if lines else []
+
+
 def peak_section(folder, pulses=5):
     nominal, runs = samples(folder)
     judged = [Sample(run, ("err_out_mv", "err_hold_mv"), pulses, peaks=True) for run in runs]
@@ -117,11 +123,7 @@ def peak_section(folder, pulses=5):
         lines.append(f"Captures outside 8 mV: {len(over)}." if not over else
                      "Captures outside 8 mV: " + ", ".join(f"{name} ({value:+.3f} mV)" for name, value in over) + ".")
         lines.append("")
-    for sample in judged:
-        if sample.error:
-            lines.append(f"- {sample.name} failed: {sample.error}")
-    if len(good) != len(judged):
-        lines.append("")
+    lines += failed(judged)
     return lines, len(good) == len(judged) and all(
         abs(value) <= LIMIT_MV for sample in good for value in sample.found["err_out_mv"])
 
@@ -150,11 +152,7 @@ def test_section(folder):
                      f"{1e3 * sigma:.2f} mV), so the largest departure from the nominal run is {spread:.2f}% "
                      f"against the specification's 4%.")
         lines.append("")
-    for sample in judged:
-        if sample.error:
-            lines.append(f"- {sample.name} failed: {sample.error}")
-    if len(good) != len(judged):
-        lines.append("")
+    lines += failed(judged)
     return lines, passed
 
 

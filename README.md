@@ -55,9 +55,9 @@ lists them with the plan figures that are missed.
 
 | port | kind | function |
 |---|---|---|
-| vdd, vss | supply | 3.3 V analog supply (3.0 to 3.6 V), ground |
+| vdd, vss | supply | 3.3 V analog supply (3.0 to 3.6 V) and the detector's return, ground |
 | vddd | supply | 1.2 V logic supply (1.08 to 1.32 V) for the sequencer and the level-shifter inputs |
-| in | analog input | detector node, positive charge into the pin |
+| in | analog input | detector node, positive charge into the pin; the detector returns to vdd |
 | ibias | analog input | 10 uA sourced into the pin by the microcontroller |
 | vtest | analog input | test voltage stepped onto the 100 fF injection capacitor (2.0 V nominal) |
 | out | analog output | held peak while `valid` is high |
@@ -66,6 +66,10 @@ lists them with the plan figures that are missed.
 | test | logic input | a rising edge requests one test injection |
 | read_done | logic input | the microcontroller has sampled `out` |
 | ready, valid, timeout | logic output | armed; peak held and `out` driven; the last capture timed out |
+
+The CSA's input device is a PMOS referred to vdd, so the detector, its bias and its decoupling must return to the
+macro's vdd pin, never to vss or to board ground. Returned anywhere else, every change of vdd between the two
+returns is amplified by Cdet/Cf into the CSA output. The ADC samples `out` against the macro's vss pin.
 
 ## Layout of the repository
 
@@ -91,7 +95,8 @@ signoff/pending.
 |---|---|
 | `make check` | the test command: netlists the schematics, compiles the sequencer, runs pytest, then `signoff run` on each configuration in signoff/ |
 | `make typ` | the channel bench at tt, printing its figures |
-| `make corners` | every row of the specification at every corner |
+| `make corners` | every bench at every corner, with the 16 mismatch samples of the rows that have them |
+| `make mc` | the peak and test benches over 32 fixed-seed mismatch samples at tt, outside CI, summarised in doc/mismatch.rst |
 | `make refresh-case` | a pulse timed into a hold refresh, at tt |
 
 `.ci/run` installs what is missing and calls `make check`. The last full run took 30.3 minutes on 8 cores and
