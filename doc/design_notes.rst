@@ -148,8 +148,11 @@ The gain and peaking follow Cf and the passives' corners (cmim 0.9 and 1.1 of ty
 as with the single strip, which gave 10.93 mV/fC at ff_hot. The injection capacitor tracks Cf, so the test-mode
 output stays close (see the test bench).
 
-The test injection (``signoff sim signoff/kispdh.toml test``, schematic, same day) holds 2.2560 V at tt, 2.2476 V at
-ss_cold and 2.2416 V at ff_hot, within 0.64% of tt, and 2.2456 to 2.2721 V over the 16 mismatch samples at tt. The
+With the front-end change alone, before the bias start-up boost and the simulation settings of the section on
+simulation cost joined it, the test injection (``signoff sim signoff/kispdh.toml test``, schematic, same day) held
+2.2560 V at tt, 2.2476 V at ss_cold and 2.2416 V at ff_hot, within 0.64% of tt, and 2.2456 to 2.2721 V over the 16
+mismatch samples at tt. The channel as merged holds 2.2714 V at tt (see Crossings); its corner and mismatch
+figures are in the README and in the mismatch runs. The
 stability bench gives the CSA 68.6 to 75.8 deg and the shaper 71.7 to 87.8 deg of phase margin over the three
 corners.
 
@@ -248,7 +251,10 @@ Crossings
 Before the corners are closed, each block's shortest bench is run once, outside CI, at the crossings of the
 specification's ranges that the three locked corners leave out. The figures below are from the schematic of the
 redesigned channel, run with ``signoff sim CONFIG BENCH --corner NAME --samples 0`` on a scratch configuration
-that holds only these four crossings, one bench at one crossing per run, on 2026-12-21.
+that holds only these four crossings, one bench at one crossing per run, on 2026-12-21. They ran before the CSA
+filter gates moved from ``pd`` to vss (Design failures, Wake at ss_cold stopped at the CSA bias node), a change
+that acts only at power-down and its release; of these benches only startup passes through a release, and it was
+not rerun at the crossings after the change.
 
 .. list-table::
    :header-rows: 1
