@@ -253,8 +253,8 @@ specification's ranges that the three locked corners leave out. The figures belo
 redesigned channel, run with ``signoff sim CONFIG BENCH --corner NAME --samples 0`` on a scratch configuration
 that holds only these four crossings, one bench at one crossing per run, on 2026-12-21. They ran before the CSA
 filter gates moved from ``pd`` to vss (Design failures, Wake at ss_cold stopped at the CSA bias node), a change
-that acts only at power-down and its release; of these benches only startup passes through a release, and it was
-not rerun at the crossings after the change.
+that acts only at power-down and its release. The enc and stability benches hold the channel armed and pass no
+release; the test and startup benches pass one and were not rerun at the crossings after the change.
 
 .. list-table::
    :header-rows: 1
