@@ -169,7 +169,7 @@ def report(peak_folder, test_folder, commands):
              f"Fixed-seed mismatch samples of the schematic at tt, run by `make mc` on {today}:",
              ""]
     lines += [f"- ``{command}``" for command in commands]
-    lines += ["", "These runs are outside CI, which judges the first 16 samples of the same seeds.", ""]
+    lines += ["", "These runs are outside CI, whose mismatch rows judge 16 samples of the same benches.", ""]
     lines += peak_lines + test_lines
     return "\n".join(lines).rstrip() + "\n", peak_passed and test_passed
 
