@@ -758,3 +758,7 @@ remain, with what these runs suggest for them:
 Together these still leave CI near 230 core-minutes. What is left is the 16 MHz clock itself: 464 points per
 simulated microsecond at about 4 ms per iteration, 6 to 9 s of CPU per clocked microsecond, and the benches
 simulate about 2100 clocked microseconds.
+
+The kept settings then met the redesigned front end, the bias start-up boost and the supply and sequence benches.
+The clean-clone ``.ci/run`` of commit 4629f4b on 2026-12-21 took 32.4 minutes on 8 cores and 252 core-minutes of
+CPU (``/usr/bin/time``), 2.5 times the plan's bar, so the bar stays in the pending list.
