@@ -672,7 +672,7 @@ We also ran the clock inside the co-simulated logic, as a prototype outside the 
 took 120 points per simulated microsecond instead of 520, and the test bench ran in 43 s instead of 122 s. The run
 ended with 'time reversal' from the Icarus shim. XSPICE hands a time step to the co-simulation after each
 converged Newton step and before the truncation error check, so a step that is rejected afterwards returns to a
-time that the logic has already passed, and an input that changes in that interval is dropped. With the clock on
+time that the logic has already passed, and d_cosim skips an input that changes in that interval (as its source reads). With the clock on
 an analog pin every input event of the logic lies on an accepted point. The specification also asks for clocks
 fed through a real source impedance with real edges, so the clock stays on the pin.
 
