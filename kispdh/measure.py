@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from . import events as ev
-from .waves import MeasureError, read
+from .waves import MeasureError, measure_run
 
 LOGIC_LEVEL = 0.55        # below the lowest vddd over corners, 1.08 V, halved
 SWITCH_LEVEL = 1.5        # the ADC switch drive swings to vdd
@@ -239,13 +239,7 @@ def main(argv=None):
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("folder", type=Path, help="the run folder that holds the bench's waves.dat")
     options = parser.parse_args(argv)
-    try:
-        waves = read(options.folder / "waves.dat", SIGNALS + EXTRA_SIGNALS.get(options.bench, []))
-        BENCHES[options.bench](waves)
-    except MeasureError as error:
-        print(f"measure failed: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return measure_run(options.folder, SIGNALS + EXTRA_SIGNALS.get(options.bench, []), BENCHES[options.bench])
 
 
 if __name__ == "__main__":

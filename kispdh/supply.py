@@ -3,11 +3,8 @@ import sys
 from pathlib import Path
 
 from . import events as ev
-from .waves import MeasureError, read
-
-LOGIC_LEVEL = 0.55        # below the lowest vddd over corners, 1.08 V, halved
-SWITCH_LEVEL = 1.5        # the ADC switch drive swings to vdd
-DETECTOR_LEVEL = 50e-9    # detector current that marks a pulse
+from .measure import DETECTOR_LEVEL, LOGIC_LEVEL, SWITCH_LEVEL
+from .waves import MeasureError, measure_run
 STEP_LEVEL = 5e-3         # half of a 10 mV step
 BEFORE = 20e-9            # a reference point this far ahead of an edge
 PULSES = 2
@@ -119,12 +116,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kispdh.supply", description="Figures of the supply bench.")
     parser.add_argument("folder", type=Path, help="the run folder that holds the bench's waves.dat")
     options = parser.parse_args(argv)
-    try:
-        supply(read(options.folder / "waves.dat", SIGNALS))
-    except MeasureError as error:
-        print(f"measure failed: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return measure_run(options.folder, SIGNALS, supply)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 import math
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -57,3 +58,13 @@ def read(path, needed=()):
     for name in needed:
         waves[name]
     return waves
+
+
+def measure_run(folder, signals, figures):
+    """Prints the figures of a run folder's waves.dat; 1 with a message on stderr when they cannot be measured."""
+    try:
+        figures(read(Path(folder) / "waves.dat", signals))
+    except MeasureError as error:
+        print(f"measure failed: {error}", file=sys.stderr)
+        return 1
+    return 0
