@@ -760,5 +760,6 @@ simulated microsecond at about 4 ms per iteration, 6 to 9 s of CPU per clocked m
 simulate about 2100 clocked microseconds.
 
 The kept settings then met the redesigned front end, the bias start-up boost and the supply and sequence benches.
-The clean-clone ``.ci/run`` of commit 4629f4b on 2026-12-21 took 32.4 minutes on 8 cores and 252 core-minutes of
-CPU (``/usr/bin/time``), 2.5 times the plan's bar, so the bar stays in the pending list.
+The clean-clone ``.ci/run`` of commit d91cc43 on 2026-12-21 took 32.2 minutes on 8 cores and 250 core-minutes of
+CPU (``/usr/bin/time``), 2.5 times the plan's bar, so the bar stays in the pending list. The run of commit 4629f4b,
+the same circuits before a change to the measurement scripts' entry points, took 32.4 minutes and 252.

@@ -20,7 +20,7 @@ wake, arm, write, read, reset, refresh, test injection and a time-out, and the c
 ## Results
 
 Every figure below comes from the schematic, because no layout is drawn yet. They are from the last full
-`signoff run signoff/kispdh.toml`, the one that `.ci/run` made on a clean clone of commit 4629f4b on 2026-12-21,
+`signoff run signoff/kispdh.toml`, the one that `.ci/run` made on a clean clone of commit d91cc43 on 2026-12-21,
 which ended `SIGNOFF OPEN` with every row met and only the unbuilt rows of signoff/pending open. Corners are tt
 (3.3 V, 27 C), ss_cold (3.0 V, -40 C, passives wcs) and ff_hot (3.6 V, 85 C, passives bcs). Mismatch figures are
 16 fixed-seed samples at tt. The margin is the distance from the worst figure to the limit, in the row's unit. The
@@ -121,8 +121,8 @@ signoff/pending.
 | `make mc` | the peak and test benches over 32 fixed-seed mismatch samples at tt, outside CI, summarised in doc/mismatch.rst |
 | `make refresh-case` | a pulse timed into a hold refresh, at tt |
 
-`.ci/run` installs what is missing and calls `make check`. The last clean-clone run (commit 4629f4b, empty HOME,
-2026-12-21) took 32.4 minutes on 8 cores and 252 core-minutes of CPU by `/usr/bin/time`, nearly all of it in
+`.ci/run` installs what is missing and calls `make check`. The last clean-clone run (commit d91cc43, empty HOME,
+2026-12-21) took 32.2 minutes on 8 cores and 250 core-minutes of CPU by `/usr/bin/time`, nearly all of it in
 ngspice. That misses the plan's budget of 100 core-minutes, which stays in signoff/pending with its attempts
 (Design notes, Simulation cost). On a 2-core machine the same run would take about two hours, at or over
 the 120 minutes that CI allows.
