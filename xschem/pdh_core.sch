@@ -548,100 +548,6 @@ C {lab_pin.sym} 340 3330 0 0 {name=l350 lab=vbl}
 C {lab_pin.sym} 300 3300 0 0 {name=l351 lab=s6}
 C {lab_pin.sym} 340 3300 0 0 {name=l352 lab=vss}
 T {S6 reset, long for low leakage} 360 3340 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 640 3300 0 0 {name=CW_gb model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 640 3270 0 0 {name=l353 lab=gb}
-C {lab_pin.sym} 640 3330 0 0 {name=l354 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 960 3300 0 0 {name=CW_gbp model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 960 3270 0 0 {name=l355 lab=gbp}
-C {lab_pin.sym} 960 3330 0 0 {name=l356 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1280 3300 0 0 {name=CW_gn model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1280 3270 0 0 {name=l357 lab=gn}
-C {lab_pin.sym} 1280 3330 0 0 {name=l358 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 3300 0 0 {name=CW_gp model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1600 3270 0 0 {name=l359 lab=gp}
-C {lab_pin.sym} 1600 3330 0 0 {name=l360 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1920 3300 0 0 {name=CW_hold model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1920 3270 0 0 {name=l361 lab=hold}
-C {lab_pin.sym} 1920 3330 0 0 {name=l362 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2240 3300 0 0 {name=CW_inn model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2240 3270 0 0 {name=l363 lab=inn}
-C {lab_pin.sym} 2240 3330 0 0 {name=l364 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 3600 0 0 {name=CW_na model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 3570 0 0 {name=l365 lab=na}
-C {lab_pin.sym} 0 3630 0 0 {name=l366 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 320 3600 0 0 {name=CW_nb model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 320 3570 0 0 {name=l367 lab=nb}
-C {lab_pin.sym} 320 3630 0 0 {name=l368 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 640 3600 0 0 {name=CW_nr model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 640 3570 0 0 {name=l369 lab=nr}
-C {lab_pin.sym} 640 3630 0 0 {name=l370 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 960 3600 0 0 {name=CW_nsa model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 960 3570 0 0 {name=l371 lab=nsa}
-C {lab_pin.sym} 960 3630 0 0 {name=l372 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1280 3600 0 0 {name=CW_nsb model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1280 3570 0 0 {name=l373 lab=nsb}
-C {lab_pin.sym} 1280 3630 0 0 {name=l374 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 3600 0 0 {name=CW_on model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1600 3570 0 0 {name=l375 lab=on}
-C {lab_pin.sym} 1600 3630 0 0 {name=l376 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1920 3600 0 0 {name=CW_op model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1920 3570 0 0 {name=l377 lab=op}
-C {lab_pin.sym} 1920 3630 0 0 {name=l378 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2240 3600 0 0 {name=CW_ota model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2240 3570 0 0 {name=l379 lab=ota}
-C {lab_pin.sym} 2240 3630 0 0 {name=l380 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 3900 0 0 {name=CW_pa model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 3870 0 0 {name=l381 lab=pa}
-C {lab_pin.sym} 0 3930 0 0 {name=l382 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 320 3900 0 0 {name=CW_pb model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 320 3870 0 0 {name=l383 lab=pb}
-C {lab_pin.sym} 320 3930 0 0 {name=l384 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 640 3900 0 0 {name=CW_pbias model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 640 3870 0 0 {name=l385 lab=pbias}
-C {lab_pin.sym} 640 3930 0 0 {name=l386 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 960 3900 0 0 {name=CW_pq model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 960 3870 0 0 {name=l387 lab=pq}
-C {lab_pin.sym} 960 3930 0 0 {name=l388 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1280 3900 0 0 {name=CW_pr model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1280 3870 0 0 {name=l389 lab=pr}
-C {lab_pin.sym} 1280 3930 0 0 {name=l390 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 3900 0 0 {name=CW_psa model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1600 3870 0 0 {name=l391 lab=psa}
-C {lab_pin.sym} 1600 3930 0 0 {name=l392 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1920 3900 0 0 {name=CW_psb model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1920 3870 0 0 {name=l393 lab=psb}
-C {lab_pin.sym} 1920 3930 0 0 {name=l394 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2240 3900 0 0 {name=CW_swa model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2240 3870 0 0 {name=l395 lab=swa}
-C {lab_pin.sym} 2240 3930 0 0 {name=l396 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 4200 0 0 {name=CW_swb model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 4170 0 0 {name=l397 lab=swb}
-C {lab_pin.sym} 0 4230 0 0 {name=l398 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 320 4200 0 0 {name=CW_vbn model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 320 4170 0 0 {name=l399 lab=vbn}
-C {lab_pin.sym} 320 4230 0 0 {name=l400 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 640 4200 0 0 {name=CW_vbp model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 640 4170 0 0 {name=l401 lab=vbp}
-C {lab_pin.sym} 640 4230 0 0 {name=l402 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 960 4200 0 0 {name=CW_vcn model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 960 4170 0 0 {name=l403 lab=vcn}
-C {lab_pin.sym} 960 4230 0 0 {name=l404 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1280 4200 0 0 {name=CW_vcp model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1280 4170 0 0 {name=l405 lab=vcp}
-C {lab_pin.sym} 1280 4230 0 0 {name=l406 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 4200 0 0 {name=CW_vm model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1600 4170 0 0 {name=l407 lab=vm}
-C {lab_pin.sym} 1600 4230 0 0 {name=l408 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1920 4200 0 0 {name=CW_vsw model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1920 4170 0 0 {name=l409 lab=vsw}
-C {lab_pin.sym} 1920 4230 0 0 {name=l410 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2240 4200 0 0 {name=CW_vy model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2240 4170 0 0 {name=l411 lab=vy}
-C {lab_pin.sym} 2240 4230 0 0 {name=l412 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 4500 0 0 {name=CW_x model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 4470 0 0 {name=l413 lab=x}
-C {lab_pin.sym} 0 4530 0 0 {name=l414 lab=vss}
 T {Junction areas: as and ad are left at 0, so the kit subcircuit computes them from w and ng.} -600 4860 0 0 0.25 0.25 {}
-T {Wire loads: 5 fF cparasitic on every internal net and 20 fF on hold. Port nets get theirs in the channel.} -600 4900 0 0 0.25 0.25 {}
 T {M2 is two M1 units, so M1 carries half the OTA output current and the vg pole doubles at low current.} -600 4940 0 0 0.25 0.25 {}
 T {s5 and s6_b are not used: S5 is a PMOS to vdd and S6 an NMOS to vbl.} -600 4980 0 0 0.25 0.25 {}
