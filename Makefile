@@ -6,17 +6,20 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 SIGNOFF ?= signoff
 MC_SAMPLES ?= 32
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 SEQUENCER := build/kispdh_sequencer.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlist typ corners mc test check refresh-case clean
+.PHONY: all build netlist layout pdh-layout pdh-pex typ corners mc test check refresh-case clean
 
 all: build
 
-build: netlist $(SEQUENCER)
+build: netlist layout $(SEQUENCER)
 
 # SCHEMATICS
 netlist: $(NETLISTS)
@@ -25,6 +28,23 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) $<
 	@test -s $@
+
+# LAYOUT
+layout: build/gds/pdh_core.gds
+
+# Magic writes rppd without its EXTBlock marker, which the KLayout step adds.
+build/gds/pdh_core.gds: layout/pdh_core.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/pdh_core.tcl > build/gds/pdh_core.magic.log 2>&1 </dev/null
+	$(KLAYOUT_PYTHON) layout/extblock.py $@
+
+pdh-layout: build/xschem/pdh_core.spice build/gds/pdh_core.gds
+	$(SIGNOFF) run signoff/pdh_core.toml --only drc,lvs
+
+# extracted core into the channel benches; the channel configuration names the extracted netlist
+pdh-pex: build/xschem/pdh_core.spice build/gds/pdh_core.gds
+	$(SIGNOFF) extract signoff/pdh_core.toml pdh_core
+	$(SIGNOFF) run signoff/kispdh.toml --only spec
 
 # SEQUENCER FOR D_COSIM
 $(SEQUENCER): rtl/kispdh_sequencer.sv
