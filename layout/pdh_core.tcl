@@ -34,7 +34,7 @@ foreach net $track_order {
     set y [expr {$y + $width / 2.0}]
     dict set track_y $net $y
     dict set track_w $net $width
-    set y [expr {$y + $width / 2.0 + 0.4}]
+    set y [expr {$y + $width / 2.0 + 0.8}]
 }
 set channel_top $y
 set track_x [dict create]
