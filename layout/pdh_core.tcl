@@ -22,8 +22,8 @@ proc rect {layer x1 y1 x2 y2} {
 # TRACKS
 # Bottom to top: supplies shield hold from the rest, switch controls are furthest from it.
 set track_order {
-    vss hold vdd vg inn in vbl na nb nsa nsb psa psb pa pb swa swb vsw vm pbias ibias pq vbn vbp vy
-    x nr pr gp gn gb gbp ota on op vcn vcp out pd pd_b s1 s1_b s2 s2_b s3 s3_b s4 s4_b s5 s5_b s6 s6_b
+    vss hold vdd vg vbl pbias inn in out na nb nsa nsb psa psb pa pb swa swb vsw vm ibias pq vbn vbp vy
+    x nr pr gp gn gb gbp ota on op vcn vcp pd pd_b s1 s1_b s2 s2_b s3 s3_b s4 s4_b s5 s5_b s6 s6_b
 }
 set wide_tracks {vss vdd}
 set track_y [dict create]
