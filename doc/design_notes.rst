@@ -232,6 +232,67 @@ Peak detector
 - At ss_cold, M1 (1 um by 1 um) cannot source 16 uA into a hold above about 2.3 V.
 - The comparator's output falls at 46 to 53 nA of replica current and rises at 112 to 118 nA.
 
+Peak-detect core layout
+-----------------------
+
+The core is drawn by ``layout/pdh_core.tcl``, a Magic script that places the kit's own generator cells and wires
+them with plain paint. ``make layout`` runs it in batch and writes ``build/gds/pdh_core.gds``. The picture is
+``doc/pdh_core_layout.png``, made by ``layout/pdh_core_png.py``.
+
+We chose a legible floorplan over a small one. Every device stands in one row with its gate contacts on a common
+top line and its width hanging down. Devices are grouped by function, and each group sits in its own tap ring.
+From left to right the groups are:
+
+- NMOS bias, cascode bias and power-down devices
+- PMOS bias devices, then MBP alone in an n-well tied to ``vy``
+- NMOS tails, the current switch's NMOS side, and RDN and RDP
+- MS6
+- the NMOS input quad, the M1-M2 mirror, and the PMOS input quad
+- the PMOS tails, the current switch's PMOS side and the folded PMOS loads, then the folded NMOS devices
+- MSP and MSP2 in an n-well tied to ``x``, then the class-AB NMOS and PMOS devices
+- the NMOS and PMOS switches S1 to S5
+
+Above the row runs a channel of 52 horizontal Metal4 tracks at 1.1 um pitch, one for each net. Every drain, gate
+and source goes straight up on a Metal3 strap to its own track. CH and CC sit above the channel, and their plates
+come down on Metal5. MPOC is drawn as two 6 um devices in parallel.
+
+The input pairs are common-centroid quads (dummy, A, B, B, A, dummy), and each quad has a ring of its own. The
+mirror is drawn as dummy, M2A, M1, M2B, dummy. Every dummy has all four terminals on its rail, so LVS drops it.
+
+The hold track is the second from the bottom, between the wide ``vss`` and ``vdd`` tracks. It runs only from the
+NMOS quad to the PMOS quad, about 45 um, with MS6 at its left end so that the ``s6`` strap stays off it. CH stands
+directly above, and one Metal5 strap joins its top plate to the track. The switch controls and ``pd`` are the
+top tracks, at least 41 um above hold. The ``out`` track was moved down next to the switches it serves, which cut
+its coupling to ``s4`` and ``s4_b`` from 9.8 fF to 2.9 fF each.
+
+Two steps work around the kit's Magic generators. The capacitor generator limits a side to 30 um, so the script
+raises its limits to the netlist's 36.5 um and 23 um. Magic also writes rppd without the EXTBlock marker (111/0),
+so ``layout/extblock.py`` adds the marker over each rppd cell of the GDS with KLayout.
+
+``make pdh-layout`` (``signoff run signoff/pdh_core.toml --only drc,lvs``) passes DRC and LVS. The layout is
+304.2 um by 124.3 um, giving 37796 um2 (``pdh_core.area_um2``). The planted fault in ``signoff/pdh_core.toml``
+lands one drain of the inn half of the NMOS pair on ``na``. ``signoff run signoff/pdh_core.toml --only
+lvs,faults`` shows that LVS catches it.
+
+Wiring capacitance of the extracted layout, from ``signoff extract signoff/pdh_core.toml pdh_core`` and
+``signoff run signoff/pdh_core.toml --only pex`` (2026-12-21). Capacitance only. A net's figure is the sum of the
+extracted wire capacitors on that net:
+
+========  ==========  ==========================================================
+Net       Wiring fF   Largest parts
+========  ==========  ==========================================================
+hold      39.2        19.0 to vss, 8.7 to vdd, at most 2.6 to any other net, 0.44 to s6
+vg        30.6        14.7 to vdd, 1.7 each to s2, s2_b and s5_b
+out       18.3        9.3 to vss, 2.9 each to s4 and s4_b
+inn       49.2        7.9 to vss, 4.9 to vdd, at most 3.7 to any other net
+all nets  1010.6      ``pdh_core.wiring_fF``
+========  ==========  ==========================================================
+
+The remaining couplings to the switch controls come from a switch's own gate strap, which runs next to its drain
+strap over the height of the channel. A scratch operating-point deck at tt, with ideal sources and a 1 uA sink on
+hold, gave the same node voltages for the extracted and the schematic netlists. The held error on the extracted
+core (``core_held_error``) has not been run yet.
+
 Bias
 ----
 

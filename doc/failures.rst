@@ -238,3 +238,14 @@ and their n-well on the bias node, so the 3 V fall of ``pd`` pushed the charge o
 that node and drove its well junction forward. A copy of the run with a hold on the bias boost node stopped at the
 same point, and a copy with the filter gates on vss ran through. The filter gates are now on vss. In operation
 ``pd`` is at vss, and in power-down the reset switches preset the filter, so nothing else changes.
+
+Core layout: small metal and a resistor LVS could not see
+---------------------------------------------------------
+
+The first GDS of the peak-detect core failed LVS because no rppd was found. Magic writes rppd without the EXTBlock
+marker, so KLayout's LVS took both resistors for plain poly. A KLayout step now adds the marker over each rppd
+cell. The same GDS failed DRC on the minimum metal area (M1.d, M2.d). The kit generator's Metal2 gate pads at
+0.45 um gates, its drain and source stripes below 0.8 um of width and the resistor's contact pads were below
+0.144 um2, and so were the tap-ring ties. Each of them now gets a Metal2 patch. The Metal1 of the 0.4 um wide
+devices was below 0.09 um2. A first Metal1 patch came within 0.18 um of the gate contact (M1.b), so the patch
+was made shorter and placed on the side away from the gate.
