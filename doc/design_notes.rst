@@ -260,7 +260,7 @@ The input pairs are common-centroid quads (dummy, A, B, B, A, dummy), and each q
 mirror is drawn as dummy, M2A, M1, M2B, dummy. Every dummy has all four terminals on its rail, so LVS drops it.
 
 The hold track is the second from the bottom, between the wide ``vss`` and ``vdd`` tracks. It runs only from the
-NMOS quad to the PMOS quad, about 45 um, with MS6 at its left end so that the ``s6`` strap stays off it. CH stands
+NMOS quad to the PMOS quad, 50 um, with MS6 at its left end so that the ``s6`` strap stays off it. CH stands
 directly above, and one Metal5 strap joins its top plate to the track. The switch controls and ``pd`` are the
 top tracks, at least 41 um above hold. The ``out`` track was moved down next to the switches it serves, which cut
 its coupling to ``s4`` and ``s4_b`` from 9.8 fF to 2.9 fF each.
