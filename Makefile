@@ -41,7 +41,7 @@ build/gds/pdh_core.gds: layout/pdh_core.tcl layout/extblock.py
 pdh-layout: build/xschem/pdh_core.spice build/gds/pdh_core.gds
 	$(SIGNOFF) run signoff/pdh_core.toml --only drc,lvs
 
-# extracted core into the channel benches; the channel configuration names the extracted netlist
+# extract the core, then rerun the channel's spec rows
 pdh-pex: build/xschem/pdh_core.spice build/gds/pdh_core.gds
 	$(SIGNOFF) extract signoff/pdh_core.toml pdh_core
 	$(SIGNOFF) run signoff/kispdh.toml --only spec

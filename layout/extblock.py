@@ -1,5 +1,3 @@
-"""Add the EXTBlock marker (111/0) over every rppd that Magic wrote, in place."""
-
 import sys
 
 import klayout.db as db
@@ -9,6 +7,7 @@ EXTBLOCK = (111, 0)
 MARGIN_UM = 0.18  # pSD over the contact heads in the kit's own rppd cell
 
 
+# Magic writes rppd without EXTBlock, so the marker is added over each rppd cell in place
 def main(path):
     layout = db.Layout()
     layout.read(path)

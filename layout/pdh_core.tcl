@@ -1,10 +1,3 @@
-# Peak-detect core: one row of devices under a channel of horizontal Metal4 tracks, capacitors above.
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/pdh_core.tcl
-
-# Device tops sit on y = 0 and hang down. Every terminal is strapped up on Metal3 to the Metal4 track of
-# its net (via2 at the device, via3 at the track). Capacitor plates come down on Metal5 (via4 at the track).
-
 # SETUP
 set out_dir build/gds
 file mkdir $out_dir
@@ -54,6 +47,8 @@ proc strap {net x y} {
 }
 
 # DEVICES
+# Device tops sit on y = 0 and hang down. Each terminal goes up on a Metal3 strap to its net's Metal4 track,
+# and capacitor plates come down on Metal5.
 set cursor 0.0
 set gap 0.6
 set row_bottom 0.0

@@ -1,4 +1,4 @@
-"""Draw doc/pdh_core_layout.png from build/gds/pdh_core.gds (generated file, remade by this script)."""
+# Generates doc/pdh_core_layout.png: python3 layout/pdh_core_png.py build/gds/pdh_core.gds doc/pdh_core_layout.png
 
 import os
 import sys
