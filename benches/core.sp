@@ -31,15 +31,15 @@ xrl6 rl5 vss vss rppd w=0.5e-6 l=19.4e-6 b=0
 xcbl vbl vss cap_cmim w=25e-6 l=25e-6
 
 * SHAPED PULSES
-* CR-RC pulses of 1 us peaking time on VBASE, 2.35 V and 0.15 V above it, through the shaper's output
-* resistance and the wire to the core
+* CR-RC pulses of 1 us peaking time on VBASE, 2.35 V and 0.15 V above it, through 1 kOhm of source
+* resistance and the 20 fF wire load that the channel puts on the shaper output
 bshape shape 0 v = {vbase} + 2.35*max(time-t_pulse1,0)/tau*exp(1-max(time-t_pulse1,0)/tau)
 + + 0.15*max(time-t_pulse2,0)/tau*exp(1-max(time-t_pulse2,0)/tau)
 rshape shape in 1k
 cwire in vss 20f
 
 * SWITCH DRIVES
-* 3.3 V switch controls and their complements with the level shifters' edges and output resistance. S2 opens
+* 3.3 V switch controls and their complements, 5 ns edges through 1 kOhm. S2 opens
 * and S5 closes on the READ entry edge, S1 opens a cycle later, S3 closes a cycle after that and S4 with
 * valid at the fourth. At RESET entry S3 and S4 open and S1 closes, S2 and S6 close a cycle later.
 vpd pd_drive 0 pwl(0 {vdd} {t_wake} {vdd} {t_wake+edge} 0)
