@@ -25,7 +25,7 @@ C {ipin.sym} -200 -280 0 0 {name=p17 lab=s6}
 C {ipin.sym} -200 -240 0 0 {name=p18 lab=s6_b}
 C {ipin.sym} -200 -200 0 0 {name=p19 lab=pd}
 C {ipin.sym} -200 -160 0 0 {name=p20 lab=pd_b}
-C {ipin.sym} 40 540 0 0 {name=p21 lab=ibias}
+C {ipin.sym} -40 540 0 0 {name=p21 lab=ibias}
 T {s5 and s6_b are not used: S5 is a PMOS to vdd and S6 an NMOS to vbl.} -260 -120 0 0 0.15 0.15 {}
 
 T {INPUT SWITCH S1} 240 -400 0 0 0.4 0.4 {}
@@ -269,7 +269,8 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 2560 -200 0 1 {name=MDA l=1u w=16u ng=1 m=1 model
 C {lab_pin.sym} 2540 -250 0 0 {name=l60 lab=vdd}
 N 2540 -200 2540 -230 {lab=vdd}
 N 2540 -230 2540 -250 {lab=vdd}
-T {NMOS pair load, wide for headroom at high input} 2530 -158 0 1 0.15 0.15 {}
+T {NMOS pair load, wide for
+headroom at high input} 2530 -158 0 1 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2660 -200 0 0 {name=MRA l=1u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2680 -250 0 0 {name=l61 lab=vdd}
 N 2680 -200 2680 -230 {lab=vdd}
@@ -392,87 +393,89 @@ N 3260 -40 3260 -10 {lab=vss}
 N 3260 -10 3260 10 {lab=vss}
 T {sink unit} 3270 2 0 0 0.15 0.15 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 3440 -560 0 1 {name=MPB l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3420 -610 0 0 {name=l89 lab=vdd}
-N 3420 -560 3420 -590 {lab=vdd}
-N 3420 -590 3420 -610 {lab=vdd}
-T {source booster} 3410 -518 0 1 0.15 0.15 {}
-N 3420 -530 3420 -380 {lab=ota}
-N 3420 -380 3260 -380 {lab=ota}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3540 -560 0 0 {name=MDBP l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3560 -610 0 0 {name=l90 lab=vdd}
-N 3560 -560 3560 -590 {lab=vdd}
-N 3560 -590 3560 -610 {lab=vdd}
-T {diode, MPB is 10 of it} 3570 -518 0 0 0.15 0.15 {}
-N 3460 -560 3490 -560 {lab=gbp}
-N 3490 -560 3520 -560 {lab=gbp}
-N 3560 -530 3560 -510 {lab=gbp}
-N 3560 -510 3490 -510 {lab=gbp}
-N 3490 -510 3490 -560 {lab=gbp}
-C {lab_pin.sym} 3490 -510 0 0 {name=l91 lab=gbp}
-N 3560 -510 3560 -470 {lab=gbp}
-N 3560 -470 3560 -420 {lab=gbp}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3540 -390 0 0 {name=MSN2 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3520 -390 0 0 {name=l92 lab=vbn}
-C {lab_pin.sym} 3560 -390 2 0 {name=l93 lab=vss}
-C {lab_pin.sym} 3560 -340 0 0 {name=l94 lab=x}
-N 3560 -360 3560 -340 {lab=x}
-T {half copy of MSN for the source booster} 3570 -348 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3660 -500 0 0 {name=MTHP l=2u w=3.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3640 -500 0 0 {name=l95 lab=pbias}
-C {lab_pin.sym} 3680 -550 0 0 {name=l96 lab=vdd}
-N 3680 -500 3680 -530 {lab=vdd}
-N 3680 -530 3680 -550 {lab=vdd}
-N 3680 -470 3560 -470 {lab=gbp}
-T {threshold 2 uA} 3690 -458 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3800 -500 0 0 {name=MPD8 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3780 -500 0 0 {name=l97 lab=pd_b}
-C {lab_pin.sym} 3820 -550 0 0 {name=l98 lab=vdd}
-N 3820 -500 3820 -530 {lab=vdd}
-N 3820 -530 3820 -550 {lab=vdd}
-N 3820 -470 3680 -470 {lab=gbp}
-T {power-down park} 3830 -458 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3520 -560 0 1 {name=MPB l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3500 -610 0 0 {name=l89 lab=vdd}
+N 3500 -560 3500 -590 {lab=vdd}
+N 3500 -590 3500 -610 {lab=vdd}
+T {source booster} 3490 -518 0 1 0.15 0.15 {}
+N 3500 -530 3500 -380 {lab=ota}
+N 3500 -380 3260 -380 {lab=ota}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3620 -560 0 0 {name=MDBP l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3640 -610 0 0 {name=l90 lab=vdd}
+N 3640 -560 3640 -590 {lab=vdd}
+N 3640 -590 3640 -610 {lab=vdd}
+T {diode, MPB is 10 of it} 3650 -518 0 0 0.15 0.15 {}
+N 3540 -560 3570 -560 {lab=gbp}
+N 3570 -560 3600 -560 {lab=gbp}
+N 3640 -530 3640 -510 {lab=gbp}
+N 3640 -510 3570 -510 {lab=gbp}
+N 3570 -510 3570 -560 {lab=gbp}
+C {lab_pin.sym} 3570 -510 0 0 {name=l91 lab=gbp}
+N 3640 -510 3640 -470 {lab=gbp}
+N 3640 -470 3640 -420 {lab=gbp}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3620 -390 0 0 {name=MSN2 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3600 -390 0 0 {name=l92 lab=vbn}
+C {lab_pin.sym} 3640 -390 2 0 {name=l93 lab=vss}
+C {lab_pin.sym} 3640 -340 0 0 {name=l94 lab=x}
+N 3640 -360 3640 -340 {lab=x}
+T {half copy of MSN for the source booster} 3650 -348 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3780 -500 0 0 {name=MTHP l=2u w=3.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3760 -500 0 0 {name=l95 lab=pbias}
+C {lab_pin.sym} 3800 -550 0 0 {name=l96 lab=vdd}
+N 3800 -500 3800 -530 {lab=vdd}
+N 3800 -530 3800 -550 {lab=vdd}
+N 3800 -470 3640 -470 {lab=gbp}
+T {threshold 2 uA} 3810 -458 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3900 -500 0 0 {name=MPD8 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3880 -500 0 0 {name=l97 lab=pd_b}
+C {lab_pin.sym} 3920 -550 0 0 {name=l98 lab=vdd}
+N 3920 -500 3920 -530 {lab=vdd}
+N 3920 -530 3920 -550 {lab=vdd}
+N 3920 -470 3800 -470 {lab=gbp}
+T {power-down park} 3930 -458 0 0 0.15 0.15 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 3440 -40 0 1 {name=MNB l=0.5u w=7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3420 10 0 1 {name=l99 lab=vss}
-N 3420 -40 3420 -10 {lab=vss}
-N 3420 -10 3420 10 {lab=vss}
-T {sink booster, class AB above threshold} 3410 22 0 1 0.15 0.15 {}
-N 3420 -70 3420 -220 {lab=ota}
-N 3420 -220 3260 -220 {lab=ota}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3540 -40 0 0 {name=MDBN l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3560 10 0 0 {name=l100 lab=vss}
-N 3560 -40 3560 -10 {lab=vss}
-N 3560 -10 3560 10 {lab=vss}
-T {diode, MNB is 14 of it} 3570 2 0 0 0.15 0.15 {}
-N 3460 -40 3490 -40 {lab=gb}
-N 3490 -40 3520 -40 {lab=gb}
-N 3560 -70 3560 -90 {lab=gb}
-N 3560 -90 3490 -90 {lab=gb}
-N 3490 -90 3490 -40 {lab=gb}
-C {lab_pin.sym} 3490 -90 0 0 {name=l101 lab=gb}
-N 3560 -90 3560 -130 {lab=gb}
-N 3560 -130 3560 -180 {lab=gb}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3540 -210 0 0 {name=MSP2 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3520 -210 0 0 {name=l102 lab=vbp}
-C {lab_pin.sym} 3560 -260 0 0 {name=l103 lab=x}
-N 3560 -210 3560 -240 {lab=x}
-N 3560 -240 3560 -260 {lab=x}
-T {half copy of MSP for the sink booster} 3570 -168 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3660 -100 0 0 {name=MTHN l=2u w=0.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3640 -100 0 0 {name=l104 lab=ibias}
-C {lab_pin.sym} 3680 -50 0 0 {name=l105 lab=vss}
-N 3680 -100 3680 -70 {lab=vss}
-N 3680 -70 3680 -50 {lab=vss}
-N 3680 -130 3560 -130 {lab=gb}
-T {threshold 2 uA, booster off below it} 3690 -58 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3800 -100 0 0 {name=MPD7 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3780 -100 0 0 {name=l106 lab=pd}
-C {lab_pin.sym} 3820 -50 0 0 {name=l107 lab=vss}
-N 3820 -100 3820 -70 {lab=vss}
-N 3820 -70 3820 -50 {lab=vss}
-N 3820 -130 3680 -130 {lab=gb}
-T {power-down park} 3830 -58 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3520 -40 0 1 {name=MNB l=0.5u w=7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3500 10 0 1 {name=l99 lab=vss}
+N 3500 -40 3500 -10 {lab=vss}
+N 3500 -10 3500 10 {lab=vss}
+T {sink booster, class AB
+above threshold} 3490 2 0 1 0.15 0.15 {}
+N 3500 -70 3500 -220 {lab=ota}
+N 3500 -220 3260 -220 {lab=ota}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3620 -40 0 0 {name=MDBN l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3640 10 0 0 {name=l100 lab=vss}
+N 3640 -40 3640 -10 {lab=vss}
+N 3640 -10 3640 10 {lab=vss}
+T {diode, MNB is 14 of it} 3650 2 0 0 0.15 0.15 {}
+N 3540 -40 3570 -40 {lab=gb}
+N 3570 -40 3600 -40 {lab=gb}
+N 3640 -70 3640 -90 {lab=gb}
+N 3640 -90 3570 -90 {lab=gb}
+N 3570 -90 3570 -40 {lab=gb}
+C {lab_pin.sym} 3570 -90 0 0 {name=l101 lab=gb}
+N 3640 -90 3640 -130 {lab=gb}
+N 3640 -130 3640 -180 {lab=gb}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3620 -210 0 0 {name=MSP2 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3600 -210 0 0 {name=l102 lab=vbp}
+C {lab_pin.sym} 3640 -260 0 0 {name=l103 lab=x}
+N 3640 -210 3640 -240 {lab=x}
+N 3640 -240 3640 -260 {lab=x}
+T {half copy of MSP for the sink booster} 3650 -168 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3740 -100 0 0 {name=MTHN l=2u w=0.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3720 -100 0 0 {name=l104 lab=ibias}
+C {lab_pin.sym} 3760 -50 0 0 {name=l105 lab=vss}
+N 3760 -100 3760 -70 {lab=vss}
+N 3760 -70 3760 -50 {lab=vss}
+N 3760 -130 3640 -130 {lab=gb}
+T {threshold 2 uA,
+booster off below it} 3770 -58 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3880 -100 0 0 {name=MPD7 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3860 -100 0 0 {name=l106 lab=pd}
+C {lab_pin.sym} 3900 -50 0 0 {name=l107 lab=vss}
+N 3900 -100 3900 -70 {lab=vss}
+N 3900 -70 3900 -50 {lab=vss}
+N 3900 -130 3760 -130 {lab=gb}
+T {power-down park} 3910 -58 0 0 0.15 0.15 {}
 
 T {SWITCHES ON THE OTA OUTPUT} 3980 -240 0 0 0.4 0.4 {}
 N 3260 -300 4020 -300 {lab=ota}
@@ -531,14 +534,14 @@ N 5200 -360 5200 -340 {lab=vss}
 T {READ compensation} 5215 -338 0 0 0.15 0.15 {}
 
 T {M1-M2 MIRROR, HOLD AND RESET} 4240 -840 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4260 -700 0 0 {name=MS5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 4240 -700 0 0 {name=l130 lab=s5_b}
-C {lab_pin.sym} 4280 -750 0 0 {name=l131 lab=vdd}
-N 4280 -700 4280 -730 {lab=vdd}
-N 4280 -730 4280 -750 {lab=vdd}
-T {S5 turns M1 off} 4290 -658 0 0 0.15 0.15 {}
-N 4280 -670 4280 -640 {lab=vg}
-N 4280 -640 4450 -640 {lab=vg}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4200 -700 0 0 {name=MS5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4180 -700 0 0 {name=l130 lab=s5_b}
+C {lab_pin.sym} 4220 -750 0 0 {name=l131 lab=vdd}
+N 4220 -700 4220 -730 {lab=vdd}
+N 4220 -730 4220 -750 {lab=vdd}
+T {S5 turns M1 off} 4230 -658 0 0 0.15 0.15 {}
+N 4220 -670 4220 -640 {lab=vg}
+N 4220 -640 4450 -640 {lab=vg}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4470 -700 0 1 {name=M2A l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4450 -750 0 0 {name=l132 lab=vdd}
 N 4450 -700 4450 -730 {lab=vdd}
@@ -585,16 +588,16 @@ N 4820 -510 4820 -480 {lab=vbl}
 N 4820 -480 4760 -480 {lab=vbl}
 T {M2 is two M1 units, so M1 carries half the OTA output current and the vg pole doubles at low current.} 4240 -900 0 0 0.15 0.15 {}
 
-T {BIAS} 40 320 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 120 600 0 0 {name=MPD0 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 100 600 0 0 {name=l140 lab=pd}
-C {lab_pin.sym} 140 650 0 0 {name=l141 lab=vss}
-N 140 600 140 630 {lab=vss}
-N 140 630 140 650 {lab=vss}
-T {power-down park} 150 642 0 0 0.15 0.15 {}
-N 40 540 140 540 {lab=ibias}
-N 140 540 300 540 {lab=ibias}
-N 140 540 140 570 {lab=ibias}
+T {BIAS} 40 280 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 40 600 0 0 {name=MPD0 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 600 0 0 {name=l140 lab=pd}
+C {lab_pin.sym} 60 650 0 0 {name=l141 lab=vss}
+N 60 600 60 630 {lab=vss}
+N 60 630 60 650 {lab=vss}
+T {power-down park} 70 642 0 0 0.15 0.15 {}
+N -40 540 60 540 {lab=ibias}
+N 60 540 300 540 {lab=ibias}
+N 60 540 60 570 {lab=ibias}
 C {sg13g2_pr/sg13_hv_nmos.sym} 320 600 0 1 {name=MB0 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 300 650 0 1 {name=l142 lab=vss}
 N 300 600 300 630 {lab=vss}
@@ -630,15 +633,15 @@ N 580 430 580 460 {lab=pbias}
 N 580 460 440 460 {lab=pbias}
 C {lab_pin.sym} 580 460 0 1 {name=l147 lab=pbias}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 860 400 0 0 {name=MPD9 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 840 400 0 0 {name=l148 lab=pd_b}
-C {lab_pin.sym} 880 350 0 0 {name=l149 lab=vdd}
-N 880 400 880 370 {lab=vdd}
-N 880 370 880 350 {lab=vdd}
-T {power-down park} 890 442 0 0 0.15 0.15 {}
-N 880 430 880 450 {lab=pq}
-N 880 450 1040 450 {lab=pq}
-C {lab_pin.sym} 880 450 0 0 {name=l150 lab=pq}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 400 0 0 {name=MPD9 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 760 400 0 0 {name=l148 lab=pd_b}
+C {lab_pin.sym} 800 350 0 0 {name=l149 lab=vdd}
+N 800 400 800 370 {lab=vdd}
+N 800 370 800 350 {lab=vdd}
+T {power-down park} 810 442 0 0 0.15 0.15 {}
+N 800 430 800 450 {lab=pq}
+N 800 450 1040 450 {lab=pq}
+C {lab_pin.sym} 800 450 0 0 {name=l150 lab=pq}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1060 400 0 1 {name=MBQ2 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1040 350 0 0 {name=l151 lab=vdd}
 N 1040 400 1040 370 {lab=vdd}
@@ -698,7 +701,7 @@ N 1400 520 1400 550 {lab=vss}
 N 1400 550 1400 570 {lab=vss}
 T {power-down park} 1410 562 0 0 0.15 0.15 {}
 
-T {CASCODE BIAS} 1640 320 0 0 0.4 0.4 {}
+T {CASCODE BIAS} 1640 280 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1660 510 0 0 {name=MPD5 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1640 510 0 0 {name=l162 lab=pd}
 C {lab_pin.sym} 1680 560 0 0 {name=l163 lab=vss}
@@ -750,7 +753,7 @@ N 2120 490 2120 470 {lab=vdd}
 N 2120 550 2000 550 {lab=vcp}
 T {power-down park} 2130 562 0 0 0.15 0.15 {}
 
-T {CURRENT SWITCH} 2270 320 0 0 0.4 0.4 {}
+T {CURRENT SWITCH} 2270 280 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2580 400 0 0 {name=MVR1 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2560 400 0 0 {name=l180 lab=pq}
 C {lab_pin.sym} 2600 350 0 0 {name=l181 lab=vdd}
@@ -765,7 +768,7 @@ N 2600 520 2600 570 {lab=vsw}
 N 2600 520 2670 520 {lab=vsw}
 N 2670 520 2670 600 {lab=vsw}
 N 2670 600 2640 600 {lab=vsw}
-N 2500 520 2600 520 {lab=vsw}
+N 2460 520 2600 520 {lab=vsw}
 C {lab_pin.sym} 2670 520 0 1 {name=l182 lab=vsw}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2620 600 0 1 {name=MVR2 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2600 600 0 0 {name=l183 lab=vss}
@@ -782,12 +785,12 @@ C {lab_pin.sym} 2600 750 0 1 {name=l185 lab=vss}
 N 2600 700 2600 730 {lab=vss}
 N 2600 730 2600 750 {lab=vss}
 T {second diode, as MVR2} 2590 742 0 1 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2480 550 0 0 {name=MPD10 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2460 550 0 0 {name=l186 lab=pd}
-C {lab_pin.sym} 2500 600 0 0 {name=l187 lab=vss}
-N 2500 550 2500 580 {lab=vss}
-N 2500 580 2500 600 {lab=vss}
-T {power-down park} 2510 592 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2440 550 0 0 {name=MPD10 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 550 0 0 {name=l186 lab=pd}
+C {lab_pin.sym} 2460 600 0 0 {name=l187 lab=vss}
+N 2460 550 2460 580 {lab=vss}
+N 2460 580 2460 600 {lab=vss}
+T {power-down park} 2470 592 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2360 460 0 1 {name=MSWB l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2340 460 0 0 {name=l188 lab=vdd}
 C {lab_pin.sym} 2340 410 0 0 {name=l189 lab=psb}
