@@ -309,6 +309,7 @@ N 2900 -140 2900 -60 {lab=x}
 
 T {CLASS-AB OUTPUT STAGE} 3000 -720 0 0 0.4 0.4 {}
 N 2900 -300 3120 -300 {lab=x}
+T {x sums Ib + Ja - Ia - Jb} 2910 -270 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3100 -360 0 0 {name=MSN l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3080 -360 0 0 {name=l70 lab=vbn}
 C {lab_pin.sym} 3120 -360 2 0 {name=l71 lab=vss}
@@ -754,6 +755,8 @@ N 2120 550 2000 550 {lab=vcp}
 T {power-down park} 2130 562 0 0 0.15 0.15 {}
 
 T {CURRENT SWITCH} 2270 280 0 0 0.4 0.4 {}
+T {MSWA and MSWB steer the PMOS tail current into MCA and MCB as the input rises past the crossover.
+MTNA and MTNB copy it 1:1 into the NMOS pair.} 2270 800 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2580 400 0 0 {name=MVR1 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2560 400 0 0 {name=l180 lab=pq}
 C {lab_pin.sym} 2600 350 0 0 {name=l181 lab=vdd}
