@@ -221,6 +221,18 @@ changed here.
 Peak detector
 -------------
 
+The core's schematic is drawn in groups that follow the signal from left to right. S1 brings the input to inn,
+which drives the inn halves of both input pairs, the PMOS pair above and the NMOS pair below, each with its split
+tails and degeneration resistor (the NMOS pair also with its keepers). The hold node returns to the other halves by
+label. The four pair drains run right into the folded summing stage, whose mirrors add Ib + Ja - Ia - Jb at x. The
+class-AB stage splits x into the source and sink mirrors with their cascodes and the two boosters, and its output
+ota reaches inn through S3, vg through S2 and out (with CC) through S4. vg is the gate of the M1-M2 mirror and S5
+can pull it to vdd. M1 charges CH at hold, and S6 resets hold to vbl. The bias, the cascode bias legs and the
+current switch that hands the tail current from the PMOS pair to the NMOS pair sit in a row below. Each power-down
+device is drawn at the node it parks. Supplies, biases and switch controls are labels, and every device has the
+reason for its size beside it. The redrawn sheet netlists to the same devices, sizes, net names and port order as
+the label-only sheet it replaced.
+
 - M2 is two units of M1, so M1 carries half of the OTA's output current. This doubles the Vg pole at 50 nA and
   allowed a faster OTA for READ settling. The OTA must then sink 32 uA when M1 carries 16 uA.
 - The OTA's open-loop gain misses the plan's 2000 at the top of its output range: at tt it is 1595 to 2521 at
