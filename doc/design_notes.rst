@@ -233,6 +233,14 @@ device is drawn at the node it parks. Supplies, biases and switch controls are l
 reason for its size beside it. The redrawn sheet netlists to the same devices, sizes, net names and port order as
 the label-only sheet it replaced.
 
+The picture doc/pdh_core_schematic.png is generated from the schematic by the command below, run from the project
+root. The sed step inlines the layer styles, because ImageMagick's SVG reader stops with "vector graphics nested too
+deeply" on the class references. The resistors' value text shows the kit's unevaluated expression in the picture.
+
+::
+
+   xschem --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc --tcl 'set dark_colorscheme 0' --svg --plotfile build/pdh_core.svg -q -x xschem/pdh_core.sch && sed -e '/<style/,/<\/style>/d' -e '/<rect/d' -e 's/ style="fill:none;"//' -e 's/ class="l[0-9]*"/ style="fill: #000000; stroke: #000000; stroke-width: 0.25;"/' build/pdh_core.svg | magick -density 432 -font DejaVu-Sans -background white svg:- -flatten -trim +repage -strip -depth 8 -colors 32 doc/pdh_core_schematic.png
+
 - M2 is two units of M1, so M1 carries half of the OTA's output current. This doubles the Vg pole at 50 nA and
   allowed a faster OTA for READ settling. The OTA must then sink 32 uA when M1 carries 16 uA.
 - The OTA's open-loop gain misses the plan's 2000 at the top of its output range: at tt it is 1595 to 2521 at
