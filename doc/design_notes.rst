@@ -322,9 +322,8 @@ Bias
   bias (2 um by 6 um against a 1 uA pull-up) sees the node near its rest, after about 1 us. At rest the copy and
   its pull-up draw 1 uA.
 - In power-down the bias holds the cascode node of its CSA leg at vdd and pulls ``pc`` up with ``pg``. The CSA's
-  bias-filter PMOS devices have their gates on ``pd`` and their n-well on the CSA's ibias node, so as ``pd`` rises
-  their channel charge lifts the filter nodes to 3.37 V and that node to 1.78 V, forward-biasing the filter
-  junctions for about 2 ns. The CSA itself is unchanged, and the forward bias stays.
+  bias-filter PMOS devices have their gates on vss (Design failures, Wake at ss_cold stopped at the CSA bias
+  node).
 
 Crossings
 ---------
@@ -494,9 +493,13 @@ sequence and refresh benches, the PDH core's block bench and the mismatch sample
 Schematics
 ----------
 
-The leaf-cell schematics were written as xschem text, partly by small drafting scripts that are not kept. The
-.sch files are the source, and every netlist was compared device by device with the intended device list when the
-cells were drafted.
+The peak-detect core's schematic is drawn by hand and wired, with its devices grouped by function (Peak
+detector). Its netlist was compared line by line with the netlist of the label-only sheet it replaced, after the
+estimated inner wire loads had been taken out of that sheet, and no device, size, net or port differs.
+
+The other leaf-cell schematics are still grids of devices joined only by net labels. They were written as xschem
+text, partly by small drafting scripts that are not kept, and every netlist was compared device by device with the
+intended device list when the cells were drafted. They are to be redrawn in the same way as the core.
 
 Simulation cost
 ---------------
