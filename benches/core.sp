@@ -31,8 +31,8 @@ xrl6 rl5 vss vss rppd w=0.5e-6 l=19.4e-6 b=0
 xcbl vbl vss cap_cmim w=25e-6 l=25e-6
 
 * SHAPED PULSES
-* CR-RC pulses of 1 us peaking time on VBASE, 2.35 V and 0.15 V above it, through 1 kOhm of source
-* resistance and the 20 fF wire load that the channel puts on the shaper output
+* CR-RC pulses of 1 us peaking time on VBASE, 2.35 V and 0.15 V above it. The 1 kOhm source is more than the
+* shaper's closed-loop output impedance up to a few MHz, and the 20 fF is the channel's wire on that node.
 bshape shape 0 v = {vbase} + 2.35*max(time-t_pulse1,0)/tau*exp(1-max(time-t_pulse1,0)/tau)
 + + 0.15*max(time-t_pulse2,0)/tau*exp(1-max(time-t_pulse2,0)/tau)
 rshape shape in 1k
