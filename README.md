@@ -98,6 +98,7 @@ returns is amplified by Cdet/Cf into the CSA output. The ADC samples `out` again
 | folder | contents |
 |---|---|
 | xschem/ | leaf cells as xschem schematics, netlisted into build/xschem/ by the build |
+| layout/ | the peak-detect core's layout as one Magic script, the step that completes its GDS, and the picture's generator |
 | spice/ | the channel above the leaf cells, hand-written SPICE, with the sequencer in ngspice's d_cosim |
 | rtl/ | the sequencer in synthesisable SystemVerilog |
 | benches/ | ngspice decks, one per bench, and the microcontroller side they share |
@@ -108,9 +109,9 @@ returns is amplified by Cdet/Cf into the CSA output. The ADC samples `out` again
 
 ## Building and testing
 
-The build needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, xschem, Python 3 with NumPy and pytest,
-the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool that judges every row. Only a last line of
-`SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
+The build needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, xschem, Magic, Python 3 with NumPy, pytest
+and KLayout's Python module, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool that judges
+every row. Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
 signoff/pending.
 
 | command | what it does |
@@ -120,6 +121,8 @@ signoff/pending.
 | `make corners` | every bench at every corner, with the 16 mismatch samples of the rows that have them |
 | `make mc` | the peak and test benches over 32 fixed-seed mismatch samples at tt, outside CI, summarised in doc/mismatch.rst |
 | `make refresh-case` | a pulse timed into a hold refresh, at tt |
+| `make pdh-layout` | draws the peak-detect core into build/gds/ and runs sign-off's DRC and LVS on it |
+| `make pdh-pex` | extracts the drawn core (capacitance only) and reruns every channel bench with it |
 
 `.ci/run` installs what is missing and calls `make check`. The last clean-clone run (commit d91cc43, empty HOME,
 2026-12-21) took 32.2 minutes on 8 cores and 250 core-minutes of CPU by `/usr/bin/time`, nearly all of it in
