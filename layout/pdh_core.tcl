@@ -13,10 +13,11 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 # TRACKS
-# Bottom to top: supplies shield hold from the rest, switch controls are furthest from it.
+# Bottom to top: supplies shield hold from the rest, the loop nodes come next on short straps, and the switch
+# controls are furthest from hold.
 set track_order {
-    vss hold vdd vg vbl pbias inn in out na nb nsa nsb psa psb pa pb swa swb vsw vm ibias pq vbn vbp vy
-    x nr pr gp gn gb gbp ota on op vcn vcp pd pd_b s1 s1_b s2 s2_b s3 s3_b s4 s4_b s5 s5_b s6 s6_b
+    vss hold vdd ota vg inn out in vbl pbias na nb nsa nsb psa psb pa pb swa swb vsw vm ibias pq vbn vbp vy
+    x nr pr gp gn gb gbp on op vcn vcp pd pd_b s1 s1_b s2 s2_b s3 s3_b s4 s4_b s5 s5_b s6 s6_b
 }
 set wide_tracks {vss vdd}
 set track_y [dict create]
@@ -222,7 +223,7 @@ group n vss {
     fet n MS6 0.5 1 vbl s6 hold
 }
 
-# input pairs and mirror as common-centroid rows, hold between them
+# input pairs, then the mirror beside the switches, with the class-AB output on their other side
 group n vss {
     dummy n 10 1 vss
     fet n MNA1 10 1 na hold nsa
@@ -232,13 +233,6 @@ group n vss {
     dummy n 10 1 vss
 }
 group p vdd {
-    dummy p 1 1 vdd
-    fet p M2A 1 1 vg vg vdd
-    fet p M1 1 1 hold vg vdd
-    fet p M2B 1 1 vg vg vdd
-    dummy p 1 1 vdd
-}
-group p vdd {
     dummy p 20 1 vdd
     fet p MPA1 20 1 pa hold psa
     fet p MPB1 20 1 pb inn psb
@@ -246,7 +240,57 @@ group p vdd {
     fet p MPA2 20 1 pa hold psa
     dummy p 20 1 vdd
 }
+group p vdd {
+    dummy p 1 1 vdd
+    fet p M2A 1 1 vg vg vdd
+    fet p M1 1 1 hold vg vdd
+    fet p M2B 1 1 vg vg vdd
+    dummy p 1 1 vdd
+}
 
+# SWITCHES AND OUTPUT STAGE
+group p vdd {
+    fet p MS5 1 0.45 vdd s5_b vg
+    fet p MS2P 1 0.45 ota s2_b vg
+    fet p MS3P 1 0.45 ota s3_b inn
+    fet p MS1P 1 0.45 in s1_b inn
+    fet p MS4P 2 0.45 ota s4_b out
+}
+group n vss {
+    fet n MS2N 1 0.45 ota s2 vg
+    fet n MS3N 1 0.45 ota s3 inn
+    fet n MS1N 1 0.45 in s1 inn
+    fet n MS4N 1 0.45 ota s4 out
+}
+group n vss {
+    fet n MNB 7 0.5 ota gb vss
+    fet n MNOC 6 1 ota vcn on
+    fet n MNO1 3 1.5 on gn vss
+    fet n MDN 3 1.5 gn gn vss
+    fet n MSN2 1 1 gbp vbn x
+    fet n MSN 2 1 gp vbn x
+}
+group p vdd {
+    fet p MPB 5 0.5 ota gbp vdd
+    fet p MPOC_0 6 1 ota vcp op
+    fet p MPOC_1 6 1 ota vcp op
+    fet p MPO1 12 1 op gp vdd
+    fet p MDP 12 1 gp gp vdd
+}
+group p x {
+    fet p MSP 4 1 gn vbp x
+    fet p MSP2 2 1 gb vbp x
+}
+
+# FOLDED CASCODE
+group n vss {
+    fet n MDR 2 1 nr nr vss
+    fet n MXR 2 1 x nr vss
+    fet n MDPA 2 1 pa pa vss
+    fet n MRPA 2 1 pr pa vss
+    fet n MDPB 2 1 pb pb vss
+    fet n MXPB 2 1 x pb vss
+}
 group p vdd {
     fet p MTPA 12 2 psa pbias vdd
     fet p MSWA 10 1 swa vsw psa
@@ -258,46 +302,6 @@ group p vdd {
     fet p MXB 16 1 x nb vdd
     fet p MDPR 4 1 pr pr vdd
     fet p MXPR 4 1 x pr vdd
-}
-group n vss {
-    fet n MDR 2 1 nr nr vss
-    fet n MXR 2 1 x nr vss
-    fet n MDPA 2 1 pa pa vss
-    fet n MRPA 2 1 pr pa vss
-    fet n MDPB 2 1 pb pb vss
-    fet n MXPB 2 1 x pb vss
-}
-group p x {
-    fet p MSP 4 1 gn vbp x
-    fet p MSP2 2 1 gb vbp x
-}
-group n vss {
-    fet n MSN 2 1 gp vbn x
-    fet n MSN2 1 1 gbp vbn x
-    fet n MDN 3 1.5 gn gn vss
-    fet n MNO1 3 1.5 on gn vss
-    fet n MNOC 6 1 ota vcn on
-    fet n MNB 7 0.5 ota gb vss
-}
-group p vdd {
-    fet p MDP 12 1 gp gp vdd
-    fet p MPO1 12 1 op gp vdd
-    fet p MPOC_0 6 1 ota vcp op
-    fet p MPOC_1 6 1 ota vcp op
-    fet p MPB 5 0.5 ota gbp vdd
-}
-group n vss {
-    fet n MS1N 1 0.45 in s1 inn
-    fet n MS3N 1 0.45 ota s3 inn
-    fet n MS2N 1 0.45 ota s2 vg
-    fet n MS4N 1 0.45 ota s4 out
-}
-group p vdd {
-    fet p MS1P 1 0.45 in s1_b inn
-    fet p MS3P 1 0.45 ota s3_b inn
-    fet p MS2P 1 0.45 ota s2_b vg
-    fet p MS4P 2 0.45 ota s4_b out
-    fet p MS5 1 0.45 vdd s5_b vg
 }
 set row_right $cursor
 
@@ -335,9 +339,10 @@ proc span {net} {
 }
 
 lassign [span hold] hold_left hold_right
-cmim CH 36.5 hold [expr {max(($hold_left + $hold_right) / 2.0, $hold_left + 19.0)}]
+set ch_x [expr {max(($hold_left + $hold_right) / 2.0, $hold_left + 19.0)}]
+cmim CH 36.5 hold $ch_x
 lassign [span out] out_left out_right
-cmim CC 23 out [expr {max(($out_left + $out_right) / 2.0, $hold_left + 19.0 + 18.25 + 14.0)}]
+cmim CC 23 out [expr {max(($out_left + $out_right) / 2.0, $ch_x + 18.25 + 11.5 + 3.0)}]
 
 # TRACKS AND PORTS
 set ports {vdd vss in out vg vbl s1 s1_b s2 s2_b s3 s3_b s4 s4_b s5 s5_b s6 s6_b pd pd_b ibias}
