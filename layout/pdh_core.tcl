@@ -16,13 +16,13 @@ proc rect {layer x1 y1 x2 y2} {
 # Bottom to top: supplies shield hold from the rest, the loop nodes come next on short straps, and the switch
 # controls are furthest from hold.
 set track_order {
-    vss hold vdd ota vg inn out in vbl pbias na nb nsa nsb psa psb pa pb swa swb vsw vm ibias pq vbn vbp vy
+    ota vg inn out in vss hold vdd vbl pbias na nb nsa nsb psa psb pa pb swa swb vsw vm ibias pq vbn vbp vy
     x nr pr gp gn gb gbp on op vcn vcp pd pd_b s1 s1_b s2 s2_b s3 s3_b s4 s4_b s5 s5_b s6 s6_b
 }
 set wide_tracks {vss vdd}
 set track_y [dict create]
 set track_w [dict create]
-set y 2.5
+set y 1.3
 foreach net $track_order {
     set width [expr {$net in $wide_tracks ? 1.0 : 0.3}]
     set y [expr {$y + $width / 2.0}]
