@@ -13,21 +13,25 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 # TRACKS
-# Bottom to top: supplies shield hold from the rest, the loop nodes come next on short straps, and the switch
-# controls are furthest from hold.
+# Bottom to top: the loop nodes on short straps, then supplies around hold, and the switch controls furthest
+# from hold. Nets in braces share a level, their spans being apart; s6 sits low so that its strap leaves the hold
+# strap of MS6 early.
 set track_order {
-    ota vg inn out in vss hold vdd vbl pbias na nb nsa nsb psa psb pa pb swa swb vsw vm ibias pq vbn vbp vy
-    x nr pr gp gn gb gbp on op vcn vcp pd pd_b s1 s1_b s2 s2_b s3 s3_b s4 s4_b s5 s5_b s6 s6_b
+    {ota s6} vg inn out in vss hold vdd vbl pbias na nb nsa nsb psa psb pa pb swa swb vsw vm ibias pq vbn vbp
+    vy x nr pr gp gn gb gbp on op vcn vcp pd pd_b s1 s1_b s2 s2_b s3 s3_b s4 s4_b s5 s5_b s6_b
 }
 set wide_tracks {vss vdd}
 set track_y [dict create]
 set track_w [dict create]
+set track_nets [concat {*}$track_order]
 set y 1.3
-foreach net $track_order {
-    set width [expr {$net in $wide_tracks ? 1.0 : 0.3}]
+foreach level $track_order {
+    set width [expr {[lsearch -exact $wide_tracks [lindex $level 0]] >= 0 ? 1.0 : 0.3}]
     set y [expr {$y + $width / 2.0}]
-    dict set track_y $net $y
-    dict set track_w $net $width
+    foreach net $level {
+        dict set track_y $net $y
+        dict set track_w $net $width
+    }
     set y [expr {$y + $width / 2.0 + 0.8}]
 }
 set channel_top $y
@@ -346,7 +350,7 @@ cmim CC 23 out [expr {max(($out_left + $out_right) / 2.0, $ch_x + 18.25 + 11.5 +
 
 # TRACKS AND PORTS
 set ports {vdd vss in out vg vbl s1 s1_b s2 s2_b s3 s3_b s4 s4_b s5 s5_b s6 s6_b pd pd_b ibias}
-foreach net $track_order {
+foreach net $track_nets {
     set y [dict get $track_y $net]
     set half [expr {[dict get $track_w $net] / 2.0}]
     if {[dict exists $track_x $net]} {
