@@ -13,12 +13,12 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 # TRACKS
-# Bottom to top: the loop nodes on short straps, then supplies around hold, and the switch controls furthest
-# from hold. Nets in braces share a level, their spans being apart; s6 sits low so that its strap leaves the hold
+# Bottom to top: loop nodes on short straps, supplies around hold, then the rest with the switch controls on top.
+# Nets in braces share a level because their spans do not overlap. s6 sits low so that its strap leaves the hold
 # strap of MS6 early.
 set track_order {
-    {ota s6} vg inn out in vss hold vdd vbl pbias na nb nsa nsb psa psb pa pb swa swb vsw vm ibias pq vbn vbp
-    vy x nr pr gp gn gb gbp on op vcn vcp pd pd_b s1 s1_b s2 s2_b s3 s3_b s4 s4_b s5 s5_b s6_b
+    {ota s6} vg inn out in vss hold vdd gb x gbp gn gp nr na nb on op vbl pbias nsa nsb psa psb pa pb swa swb
+    vsw vm ibias pq vbn vbp vy pr vcn vcp pd pd_b s1 s1_b s2 s2_b s3 s3_b s4 s4_b s5 s5_b s6_b
 }
 set wide_tracks {vss vdd}
 set track_y [dict create]
@@ -181,17 +181,13 @@ group n vss {
     fet n MB1 2 2 pbias ibias vss
     fet n MPD0 0.5 0.45 ibias pd vss
     fet n MBQ1 0.4 2 pq ibias vss
-    fet n MTHN 0.8 2 gb ibias vss
-    fet n MPD7 0.5 0.45 gb pd vss
-    fet n MDBN 0.5 0.5 gb gb vss
-    fet n MCQN 0.4 2 vcp ibias vss
     fet n MCN 0.5 2.5 vcn vcn vss
+    fet n MCQN 0.4 2 vcp ibias vss
     fet n MPD5 0.5 0.45 vcn pd vss
     fet n MBN 2 1 vbn vbn vy
     fet n MPD2 0.5 0.45 vbn pd vss
     fet n MBD 4 1 vbp vbp vss
     fet n MPD10 0.5 0.45 vsw pd vss
-    fet n MPD3 0.5 0.45 gn pd vss
 }
 group p vdd {
     fet p MB2 8 2 pbias pbias vdd
@@ -200,13 +196,9 @@ group p vdd {
     fet p MPD9 0.5 0.45 pq pd_b vdd
     fet p MQ 8 2 vbn pq vdd
     fet p MVR1 8 2 vsw pq vdd
-    fet p MTHP 3.2 2 gbp pbias vdd
-    fet p MDBP 0.5 0.5 gbp gbp vdd
-    fet p MPD8 0.5 0.45 gbp pd_b vdd
     fet p MCQ 1.6 2 vcn pbias vdd
     fet p MCP 6 2 vcp vcp vdd
     fet p MPD6 0.5 0.45 vcp pd_b vdd
-    fet p MPD4 0.5 0.45 gp pd_b vdd
 }
 group p vy {
     fet p MBP 4 1 vbp vbp vy
@@ -266,24 +258,32 @@ group n vss {
     fet n MS1N 1 0.45 in s1 inn
     fet n MS4N 1 0.45 ota s4 out
 }
+group p vdd {
+    fet p MPOC_0 6 1 ota vcp op
+    fet p MPOC_1 6 1 ota vcp op
+    fet p MPB 5 0.5 ota gbp vdd
+    fet p MDBP 0.5 0.5 gbp gbp vdd
+    fet p MTHP 3.2 2 gbp pbias vdd
+    fet p MPD8 0.5 0.45 gbp pd_b vdd
+    fet p MPO1 12 1 op gp vdd
+    fet p MDP 12 1 gp gp vdd
+    fet p MPD4 0.5 0.45 gp pd_b vdd
+}
 group n vss {
-    fet n MNB 7 0.5 ota gb vss
     fet n MNOC 6 1 ota vcn on
+    fet n MNB 7 0.5 ota gb vss
+    fet n MDBN 0.5 0.5 gb gb vss
+    fet n MTHN 0.8 2 gb ibias vss
+    fet n MPD7 0.5 0.45 gb pd vss
     fet n MNO1 3 1.5 on gn vss
     fet n MDN 3 1.5 gn gn vss
+    fet n MPD3 0.5 0.45 gn pd vss
     fet n MSN2 1 1 gbp vbn x
     fet n MSN 2 1 gp vbn x
 }
-group p vdd {
-    fet p MPB 5 0.5 ota gbp vdd
-    fet p MPOC_0 6 1 ota vcp op
-    fet p MPOC_1 6 1 ota vcp op
-    fet p MPO1 12 1 op gp vdd
-    fet p MDP 12 1 gp gp vdd
-}
 group p x {
-    fet p MSP 4 1 gn vbp x
     fet p MSP2 2 1 gb vbp x
+    fet p MSP 4 1 gn vbp x
 }
 
 # FOLDED CASCODE
