@@ -17,7 +17,7 @@ proc rect {layer x1 y1 x2 y2} {
 # Nets in braces share a level because their spans do not overlap. s6 sits low so that its strap leaves the hold
 # strap of MS6 early.
 set track_order {
-    {ota s6} vg inn out in vss hold vdd gb x gbp gn gp nr na nb on op vbl pbias nsa nsb psa psb pa pb swa swb
+    {ota s6} vg inn out in vss hold vdd gb x gbp gn gp nr na pbias nb on op vbl nsa nsb psa psb pa pb swa swb
     vsw vm ibias pq vbn vbp vy pr vcn vcp pd pd_b s1 s1_b s2 s2_b s3 s3_b s4 s4_b s5 s5_b s6_b
 }
 set wide_tracks {vss vdd}
@@ -288,24 +288,24 @@ group p x {
 
 # FOLDED CASCODE
 group n vss {
-    fet n MDR 2 1 nr nr vss
+    fet n MXPB 2 1 x pb vss
     fet n MXR 2 1 x nr vss
+    fet n MDR 2 1 nr nr vss
+    fet n MDPB 2 1 pb pb vss
     fet n MDPA 2 1 pa pa vss
     fet n MRPA 2 1 pr pa vss
-    fet n MDPB 2 1 pb pb vss
-    fet n MXPB 2 1 x pb vss
 }
 group p vdd {
+    fet p MRA 16 1 nr na vdd
+    fet p MDA 16 1 na na vdd
+    fet p MDB 16 1 nb nb vdd
+    fet p MXB 16 1 x nb vdd
+    fet p MXPR 4 1 x pr vdd
+    fet p MDPR 4 1 pr pr vdd
     fet p MTPA 12 2 psa pbias vdd
     fet p MSWA 10 1 swa vsw psa
     fet p MSWB 10 1 swb vsw psb
     fet p MTPB 12 2 psb pbias vdd
-    fet p MDA 16 1 na na vdd
-    fet p MRA 16 1 nr na vdd
-    fet p MDB 16 1 nb nb vdd
-    fet p MXB 16 1 x nb vdd
-    fet p MDPR 4 1 pr pr vdd
-    fet p MXPR 4 1 x pr vdd
 }
 set row_right $cursor
 
