@@ -247,51 +247,116 @@ From left to right the groups are:
 - PMOS bias devices, then MBP alone in an n-well tied to ``vy``
 - NMOS tails, the current switch's NMOS side, and RDN and RDP
 - MS6
-- the NMOS input quad, the M1-M2 mirror, and the PMOS input quad
-- the PMOS tails, the current switch's PMOS side and the folded PMOS loads, then the folded NMOS devices
-- MSP and MSP2 in an n-well tied to ``x``, then the class-AB NMOS and PMOS devices
-- the NMOS and PMOS switches S1 to S5
+- the NMOS input quad, the PMOS input quad and the M1-M2 mirror
+- the PMOS switches (S5, S2, S3, S1, S4), then the NMOS switches (S2, S3, S1, S4)
+- the class-AB PMOS devices with MTHP, MDBP, MPD8 and MPD4, then the class-AB NMOS devices with MTHN, MDBN, MPD7
+  and MPD3
+- MSP2 and MSP in an n-well tied to ``x``
+- the folded NMOS devices, then the folded PMOS loads, the PMOS tails and the current switch's PMOS side
 
-Above the row runs a channel of 52 horizontal Metal4 tracks at 1.1 um pitch, one for each net. Every drain, gate
+The switches stand between the mirror and the output stage, so the loop nodes ``ota``, ``vg``, ``inn`` and
+``out`` stay within a few groups. The devices that bias and clamp ``gb`` and ``gbp`` and the power-down devices
+of ``gn`` and ``gp`` sit beside the output devices they serve, and within each group the devices on ``ota``,
+``x`` and ``nr`` stand at the ends that face each other.
+
+Above the row runs a channel of horizontal Metal4 tracks at 1.1 um pitch, one for each net. Every drain, gate
 and source goes straight up on a Metal3 strap to its own track. CH and CC sit above the channel, and their plates
 come down on Metal5. MPOC is drawn as two 6 um devices in parallel.
 
 The input pairs are common-centroid quads (dummy, A, B, B, A, dummy), and each quad has a ring of its own. The
 mirror is drawn as dummy, M2A, M1, M2B, dummy. Every dummy has all four terminals on its rail, so LVS drops it.
 
-The hold track is the second from the bottom, between the wide ``vss`` and ``vdd`` tracks. It runs only from the
-NMOS quad to the PMOS quad, 50 um, with MS6 at its left end so that the ``s6`` strap stays off it. CH stands
-directly above, and one Metal5 strap joins its top plate to the track. The switch controls and ``pd`` are the
-top tracks, at least 41 um above hold. The ``out`` track was moved down next to the switches it serves, which cut
-its coupling to ``s4`` and ``s4_b`` from 9.8 fF to 2.9 fF each.
+The track order sets most of the wiring capacitance, because a strap couples to the straps beside it over its
+whole length, and a device's gate strap stands 0.2 um from its drain and source straps. The sensitive nodes
+therefore take the lowest tracks. From the bottom the tracks are ``ota`` (sharing its level with ``s6``, whose
+span is apart), ``vg``, ``inn``, ``out``, ``in``, the wide ``vss``, ``hold``, the wide ``vdd``, then the output
+stage's ``gb``, ``x``, ``gbp``, ``gn`` and ``gp``, then ``nr``, ``na``, ``pbias`` and ``nb``. The remaining bias
+and folded-cascode nets follow, and the switch controls and ``pd`` are the top tracks. The loop straps end 2 to
+6 um above the row. ``pbias`` lies between ``na`` and ``nb``, which move in opposite directions.
+
+The hold track runs from MS6 to the mirror, 47 um, between the ``vss`` and ``vdd`` tracks. CH stands directly
+above, and one Metal5 strap joins its top plate to the track. The ``s6`` track sits on the bottom level, so the
+``s6`` strap of MS6 leaves the hold strap beside it after 2 um. The nearest other switch control strap is 12 um
+to the right of the hold track's end.
 
 Two steps work around the kit's Magic generators. The capacitor generator limits a side to 30 um, so the script
 raises its limits to the netlist's 36.5 um and 23 um. Magic also writes rppd without the EXTBlock marker (111/0),
 so ``layout/extblock.py`` adds the marker over each rppd cell of the GDS with KLayout.
 
 ``make pdh-layout`` (``signoff run signoff/pdh_core.toml --only drc,lvs``) passes DRC and LVS. The layout is
-304.2 um by 124.3 um, giving 37796 um2 (``pdh_core.area_um2``). The planted fault in ``signoff/pdh_core.toml``
+301.4 um by 122.0 um, giving 36762 um2 (``pdh_core.area_um2``). The planted fault in ``signoff/pdh_core.toml``
 lands one drain of the inn half of the NMOS pair on ``na``. ``signoff run signoff/pdh_core.toml --only
 lvs,faults`` shows that LVS catches it.
 
-Wiring capacitance of the extracted layout, from ``signoff extract signoff/pdh_core.toml pdh_core`` and
-``signoff run signoff/pdh_core.toml --only pex`` (2026-12-21). Capacitance only. A net's figure is the sum of the
-extracted wire capacitors on that net:
+Wiring capacitance of the extracted layout, from ``signoff extract signoff/pdh_core.toml pdh_core``
+(2026-12-21), capacitance only. A net's figure is the sum of the extracted wire capacitors on that net. The
+earlier floorplan had the switches at the right end of the row, the loop nodes in the middle of the channel and
+the class-AB bias devices among the bias groups at the left:
 
-========  ==========  ==========================================================
-Net       Wiring fF   Largest parts
-========  ==========  ==========================================================
-hold      39.2        19.0 to vss, 8.7 to vdd, at most 2.6 to any other net, 0.44 to s6
-vg        30.6        14.7 to vdd, 1.7 each to s2, s2_b and s5_b
-out       18.3        9.3 to vss, 2.9 each to s4 and s4_b
-inn       49.2        7.9 to vss, 4.9 to vdd, at most 3.7 to any other net
-all nets  1010.6      ``pdh_core.wiring_fF``
-========  ==========  ==========================================================
+========  =========  =========  ===============================================================
+Net       Earlier    Now (fF)   Largest parts now
+========  =========  =========  ===============================================================
+ota       117.9      19.8       4.0 to vss, 2.8 to vdd, 2.5 to op, 1.9 to vg, 2.9 to all switch controls
+vg        30.6       11.3       4.1 to vdd, 1.9 to ota, 1.8 to inn, 0.7 each to s2, s2_b and s5_b
+inn       49.2       28.0       5.6 to vss, 5.3 to vdd, 2.4 each to pb and psb, 4.0 to all switch controls
+hold      39.2       41.9       18.8 to vss, 8.9 to vdd, at most 3.4 to any other net, 0.22 to s6
+out       18.3       16.4       9.2 to vss, 1.2 each to s4 and s4_b
+gb        64.8       17.0       7.3 to vss, 2.7 to pd
+gbp       54.4       19.6       8.5 to vdd, 3.2 to pd_b
+x         52.5       30.5       7.2 to vdd, 5.8 to vss, 3.9 to vbp
+na        28.6       40.9       11.7 to vdd, 9.8 to pbias
+nb        30.4       41.1       11.1 to vdd, 10.1 to pbias
+nr        19.7       14.1       5.2 to vss, 3.5 to vdd
+all nets  1010.6     953.1      ``pdh_core.wiring_fF``
+========  =========  =========  ===============================================================
 
-The remaining couplings to the switch controls come from a switch's own gate strap, which runs next to its drain
-strap over the height of the channel. A scratch operating-point deck at tt, with ideal sources and a 1 uA sink on
-hold, gave the same node voltages for the extracted and the schematic netlists. The held error on the extracted
-core (``core_held_error``) has not been run yet.
+``na`` and ``nb`` grew because the folded PMOS loads now stand beyond the output stage, about 150 um from the
+NMOS quad.
+
+Held error of the core alone (``core_held_error``, the output read into the ADC load minus the input peak), from
+``signoff sim signoff/pdh_core.toml core --corner C --samples 0`` on 2026-12-21. The schematic figures come from
+the same bench on a scratch copy of the configuration without the layout:
+
+=======  =============  =======================  ==================
+Corner   Schematic      Extracted, earlier       Extracted, now
+         2.6 V / 0.4 V  2.6 V / 0.4 V            2.6 V / 0.4 V
+=======  =============  =======================  ==================
+tt       -3.04 / +0.22  +1.46 / +1.87            -2.09 / +0.53
+ss_cold  -4.50 / +0.20  -0.35 / +1.57            -3.66 / +0.46
+ff_hot   -2.07 / +0.71  +2.79 / +2.54            -1.01 / +1.07
+=======  =============  =======================  ==================
+
+Every figure is within the +-8 mV limit. The extraction still moves the 2.6 V error by about +1 mV. Removing the
+wire capacitors of one net at a time from the extracted netlist (tt, same bench, a scratch configuration with
+``extracted`` set) moved it by -0.42 mV for ``ota``, -0.45 mV for ``vg``, under 0.05 mV for ``inn`` and ``out``,
+and +0.22 mV for ``hold``.
+
+The WRITE loop's phase margin is set by the output stage's inner nodes. The table gives the lowest of its six
+cases and of the four READ cases at ff_hot, from a scratch deck that holds the PDH part of the stability bench
+alone (the same core, bias, controls, hold sink and ADC load). The schematic column has no wire loads in the
+core.
+
+==============================  =========  ==================  ===============
+Figure at ff_hot                Schematic  Extracted, earlier  Extracted, now
+==============================  =========  ==================  ===============
+WRITE, lowest (2.6 V, 16 uA)    62.1 deg   33.5 deg            53.8 deg
+WRITE, 2.6 V at 50 nA           68.2 deg   36.8 deg            59.8 deg
+READ, lowest (2.6 V, ADC off)   70.1 deg   59.8 deg            64.6 deg
+==============================  =========  ==================  ===============
+
+The locked limit is 45 deg, and on the earlier layout four of the six WRITE cases were under it. Removing one
+net's wire capacitors at a time at 2.6 V and 16 uA showed which nodes set the margin. On an intermediate layout
+(43.5 deg, switches already moved) removing ``gb`` gave +10.0 deg, ``x`` +5.8 deg, ``na`` +3.7 deg, ``nr``
++3.5 deg, ``nb`` +2.5 deg, ``ota`` +2.0 deg and ``gbp`` +1.9 deg. Moving the ``gb`` and ``gbp`` devices beside
+the output stage and lowering their tracks gave 52.5 deg. At that point ``na``, ``gb``, ``x``, ``nb``, ``nr``
+and ``ota`` were still worth 2 to 4 deg each, and reordering the folded-cascode devices gave 53.8 deg.
+
+``signoff sim signoff/kispdh.toml stability --corner ff_hot --samples 0`` (2026-12-21) gave no figures on either
+layout. The whole channel's operating point fails in gmin and source stepping at every analysis and falls back to
+a transient operating point. On the earlier layout the CSA loop then had no crossover. On the present layout the
+transient operating point itself failed before the WRITE case at 2.6 V and 50 nA (timestep too small at the CSA's
+``rf1`` node), and ngspice kept the previous case's measures. Its other cases gave the scratch deck's WRITE
+figures, the same lowest READ figure (64.65 deg) and a CSA margin of 75.8 deg.
 
 Bias
 ----

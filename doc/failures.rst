@@ -249,3 +249,29 @@ cell. The same GDS failed DRC on the minimum metal area (M1.d, M2.d). The kit ge
 0.144 um2, and so were the tap-ring ties. Each of them now gets a Metal2 patch. The Metal1 of the 0.4 um wide
 devices was below 0.09 um2. A first Metal1 patch came within 0.18 um of the gate contact (M1.b), so the patch
 was made shorter and placed on the side away from the gate.
+
+Core layout: loop nodes loaded through the switch straps
+--------------------------------------------------------
+
+Extracted, the core's held error at 2.6 V moved from -3.04 mV (schematic) to +1.46 mV at tt and to +2.79 mV at
+ff_hot (``signoff sim signoff/pdh_core.toml core``). The ``ota`` net carried 118 fF of wiring, half of it to the
+switch controls, because each switch's gate strap ran 0.2 um from its drain strap up to the ``ota`` track in the
+middle of the channel. The extra load slowed the WRITE loop and the hold overshot the peak. The switches now stand
+between the mirror and the output stage, and the loop nodes take the lowest tracks, so ``ota`` carries 19.8 fF
+and ``vg`` 11.3 fF, and the error at 2.6 V is -2.09 mV at tt.
+
+Two variants did not help. With the loop tracks still above the ``vdd`` track, wider spacing around them (1.6 um
+and 2.4 um instead of 0.8 um) raised ``ota`` from 37.3 fF to 37.8 fF and 39.3 fF, because the straps grew longer
+and the strap coupling outweighs that between tracks. A separate bottom track for ``s6`` below the loop tracks cut
+its coupling to hold from 0.8 fF to 0.2 fF but raised ``ota`` by 2.8 fF, so ``s6`` now shares the bottom level
+with ``ota``.
+
+Core layout: WRITE margin under the limit when extracted
+--------------------------------------------------------
+
+With the extracted core the PDH WRITE loop at ff_hot had 33.5 deg of phase margin at 2.6 V and 16 uA in M1, and
+36.8 deg at 50 nA, against 45 deg (scratch deck holding the PDH part of the stability bench). Moving the switches
+alone raised the worst case to 43.5 deg. The margin is set by the output stage's inner nodes. ``gb`` and ``gbp``
+ran 240 um and 170 um from their bias and clamp devices among the bias groups, and ``x``, ``na`` and ``nr``
+spanned the folded-cascode groups. Those devices now sit beside the output stage, their nodes take low tracks, and
+the folded-cascode devices on ``x`` and ``nr`` face each other. The worst case is 53.8 deg.
