@@ -13,20 +13,25 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 # TRACKS
-# Bottom to top: supplies shield hold from the rest, switch controls are furthest from it.
+# Bottom to top: loop nodes on short straps, supplies around hold, then the rest with the switch controls on top.
+# Nets in braces share a level because their spans do not overlap. s6 sits low so that its strap leaves the hold
+# strap of MS6 early.
 set track_order {
-    vss hold vdd vg vbl pbias inn in out na nb nsa nsb psa psb pa pb swa swb vsw vm ibias pq vbn vbp vy
-    x nr pr gp gn gb gbp ota on op vcn vcp pd pd_b s1 s1_b s2 s2_b s3 s3_b s4 s4_b s5 s5_b s6 s6_b
+    {ota s6} vg inn out in vss hold vdd gb x gbp gn gp nr na pbias nb on op vbl nsa nsb psa psb pa pb swa swb
+    vsw vm ibias pq vbn vbp vy pr vcn vcp pd pd_b s1 s1_b s2 s2_b s3 s3_b s4 s4_b s5 s5_b s6_b
 }
 set wide_tracks {vss vdd}
 set track_y [dict create]
 set track_w [dict create]
-set y 2.5
-foreach net $track_order {
-    set width [expr {$net in $wide_tracks ? 1.0 : 0.3}]
+set track_nets [concat {*}$track_order]
+set y 1.3
+foreach level $track_order {
+    set width [expr {[lsearch -exact $wide_tracks [lindex $level 0]] >= 0 ? 1.0 : 0.3}]
     set y [expr {$y + $width / 2.0}]
-    dict set track_y $net $y
-    dict set track_w $net $width
+    foreach net $level {
+        dict set track_y $net $y
+        dict set track_w $net $width
+    }
     set y [expr {$y + $width / 2.0 + 0.8}]
 }
 set channel_top $y
@@ -176,17 +181,13 @@ group n vss {
     fet n MB1 2 2 pbias ibias vss
     fet n MPD0 0.5 0.45 ibias pd vss
     fet n MBQ1 0.4 2 pq ibias vss
-    fet n MTHN 0.8 2 gb ibias vss
-    fet n MPD7 0.5 0.45 gb pd vss
-    fet n MDBN 0.5 0.5 gb gb vss
-    fet n MCQN 0.4 2 vcp ibias vss
     fet n MCN 0.5 2.5 vcn vcn vss
+    fet n MCQN 0.4 2 vcp ibias vss
     fet n MPD5 0.5 0.45 vcn pd vss
     fet n MBN 2 1 vbn vbn vy
     fet n MPD2 0.5 0.45 vbn pd vss
     fet n MBD 4 1 vbp vbp vss
     fet n MPD10 0.5 0.45 vsw pd vss
-    fet n MPD3 0.5 0.45 gn pd vss
 }
 group p vdd {
     fet p MB2 8 2 pbias pbias vdd
@@ -195,13 +196,9 @@ group p vdd {
     fet p MPD9 0.5 0.45 pq pd_b vdd
     fet p MQ 8 2 vbn pq vdd
     fet p MVR1 8 2 vsw pq vdd
-    fet p MTHP 3.2 2 gbp pbias vdd
-    fet p MDBP 0.5 0.5 gbp gbp vdd
-    fet p MPD8 0.5 0.45 gbp pd_b vdd
     fet p MCQ 1.6 2 vcn pbias vdd
     fet p MCP 6 2 vcp vcp vdd
     fet p MPD6 0.5 0.45 vcp pd_b vdd
-    fet p MPD4 0.5 0.45 gp pd_b vdd
 }
 group p vy {
     fet p MBP 4 1 vbp vbp vy
@@ -222,7 +219,7 @@ group n vss {
     fet n MS6 0.5 1 vbl s6 hold
 }
 
-# input pairs and mirror as common-centroid rows, hold between them
+# input pairs, then the mirror beside the switches, with the class-AB output on their other side
 group n vss {
     dummy n 10 1 vss
     fet n MNA1 10 1 na hold nsa
@@ -232,13 +229,6 @@ group n vss {
     dummy n 10 1 vss
 }
 group p vdd {
-    dummy p 1 1 vdd
-    fet p M2A 1 1 vg vg vdd
-    fet p M1 1 1 hold vg vdd
-    fet p M2B 1 1 vg vg vdd
-    dummy p 1 1 vdd
-}
-group p vdd {
     dummy p 20 1 vdd
     fet p MPA1 20 1 pa hold psa
     fet p MPB1 20 1 pb inn psb
@@ -246,58 +236,76 @@ group p vdd {
     fet p MPA2 20 1 pa hold psa
     dummy p 20 1 vdd
 }
-
 group p vdd {
+    dummy p 1 1 vdd
+    fet p M2A 1 1 vg vg vdd
+    fet p M1 1 1 hold vg vdd
+    fet p M2B 1 1 vg vg vdd
+    dummy p 1 1 vdd
+}
+
+# SWITCHES AND OUTPUT STAGE
+group p vdd {
+    fet p MS5 1 0.45 vdd s5_b vg
+    fet p MS2P 1 0.45 ota s2_b vg
+    fet p MS3P 1 0.45 ota s3_b inn
+    fet p MS1P 1 0.45 in s1_b inn
+    fet p MS4P 2 0.45 ota s4_b out
+}
+group n vss {
+    fet n MS2N 1 0.45 ota s2 vg
+    fet n MS3N 1 0.45 ota s3 inn
+    fet n MS1N 1 0.45 in s1 inn
+    fet n MS4N 1 0.45 ota s4 out
+}
+group p vdd {
+    fet p MPOC_0 6 1 ota vcp op
+    fet p MPOC_1 6 1 ota vcp op
+    fet p MPB 5 0.5 ota gbp vdd
+    fet p MDBP 0.5 0.5 gbp gbp vdd
+    fet p MTHP 3.2 2 gbp pbias vdd
+    fet p MPD8 0.5 0.45 gbp pd_b vdd
+    fet p MPO1 12 1 op gp vdd
+    fet p MDP 12 1 gp gp vdd
+    fet p MPD4 0.5 0.45 gp pd_b vdd
+}
+group n vss {
+    fet n MNOC 6 1 ota vcn on
+    fet n MNB 7 0.5 ota gb vss
+    fet n MDBN 0.5 0.5 gb gb vss
+    fet n MTHN 0.8 2 gb ibias vss
+    fet n MPD7 0.5 0.45 gb pd vss
+    fet n MNO1 3 1.5 on gn vss
+    fet n MDN 3 1.5 gn gn vss
+    fet n MPD3 0.5 0.45 gn pd vss
+    fet n MSN2 1 1 gbp vbn x
+    fet n MSN 2 1 gp vbn x
+}
+group p x {
+    fet p MSP2 2 1 gb vbp x
+    fet p MSP 4 1 gn vbp x
+}
+
+# FOLDED CASCODE
+group n vss {
+    fet n MXPB 2 1 x pb vss
+    fet n MXR 2 1 x nr vss
+    fet n MDR 2 1 nr nr vss
+    fet n MDPB 2 1 pb pb vss
+    fet n MDPA 2 1 pa pa vss
+    fet n MRPA 2 1 pr pa vss
+}
+group p vdd {
+    fet p MRA 16 1 nr na vdd
+    fet p MDA 16 1 na na vdd
+    fet p MDB 16 1 nb nb vdd
+    fet p MXB 16 1 x nb vdd
+    fet p MXPR 4 1 x pr vdd
+    fet p MDPR 4 1 pr pr vdd
     fet p MTPA 12 2 psa pbias vdd
     fet p MSWA 10 1 swa vsw psa
     fet p MSWB 10 1 swb vsw psb
     fet p MTPB 12 2 psb pbias vdd
-    fet p MDA 16 1 na na vdd
-    fet p MRA 16 1 nr na vdd
-    fet p MDB 16 1 nb nb vdd
-    fet p MXB 16 1 x nb vdd
-    fet p MDPR 4 1 pr pr vdd
-    fet p MXPR 4 1 x pr vdd
-}
-group n vss {
-    fet n MDR 2 1 nr nr vss
-    fet n MXR 2 1 x nr vss
-    fet n MDPA 2 1 pa pa vss
-    fet n MRPA 2 1 pr pa vss
-    fet n MDPB 2 1 pb pb vss
-    fet n MXPB 2 1 x pb vss
-}
-group p x {
-    fet p MSP 4 1 gn vbp x
-    fet p MSP2 2 1 gb vbp x
-}
-group n vss {
-    fet n MSN 2 1 gp vbn x
-    fet n MSN2 1 1 gbp vbn x
-    fet n MDN 3 1.5 gn gn vss
-    fet n MNO1 3 1.5 on gn vss
-    fet n MNOC 6 1 ota vcn on
-    fet n MNB 7 0.5 ota gb vss
-}
-group p vdd {
-    fet p MDP 12 1 gp gp vdd
-    fet p MPO1 12 1 op gp vdd
-    fet p MPOC_0 6 1 ota vcp op
-    fet p MPOC_1 6 1 ota vcp op
-    fet p MPB 5 0.5 ota gbp vdd
-}
-group n vss {
-    fet n MS1N 1 0.45 in s1 inn
-    fet n MS3N 1 0.45 ota s3 inn
-    fet n MS2N 1 0.45 ota s2 vg
-    fet n MS4N 1 0.45 ota s4 out
-}
-group p vdd {
-    fet p MS1P 1 0.45 in s1_b inn
-    fet p MS3P 1 0.45 ota s3_b inn
-    fet p MS2P 1 0.45 ota s2_b vg
-    fet p MS4P 2 0.45 ota s4_b out
-    fet p MS5 1 0.45 vdd s5_b vg
 }
 set row_right $cursor
 
@@ -335,13 +343,14 @@ proc span {net} {
 }
 
 lassign [span hold] hold_left hold_right
-cmim CH 36.5 hold [expr {max(($hold_left + $hold_right) / 2.0, $hold_left + 19.0)}]
+set ch_x [expr {max(($hold_left + $hold_right) / 2.0, $hold_left + 19.0)}]
+cmim CH 36.5 hold $ch_x
 lassign [span out] out_left out_right
-cmim CC 23 out [expr {max(($out_left + $out_right) / 2.0, $hold_left + 19.0 + 18.25 + 14.0)}]
+cmim CC 23 out [expr {max(($out_left + $out_right) / 2.0, $ch_x + 18.25 + 11.5 + 3.0)}]
 
 # TRACKS AND PORTS
 set ports {vdd vss in out vg vbl s1 s1_b s2 s2_b s3 s3_b s4 s4_b s5 s5_b s6 s6_b pd pd_b ibias}
-foreach net $track_order {
+foreach net $track_nets {
     set y [dict get $track_y $net]
     set half [expr {[dict get $track_w $net] / 2.0}]
     if {[dict exists $track_x $net]} {
