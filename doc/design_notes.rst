@@ -252,6 +252,27 @@ deeply" on the class references. The resistors' value text shows the kit's uneva
 - At ss_cold, M1 (1 um by 1 um) cannot source 16 uA into a hold above about 2.3 V.
 - The comparator's output falls at 46 to 53 nA of replica current and rises at 112 to 118 nA.
 
+Core bench
+----------
+
+``benches/core.sp`` holds the peak-detect core alone for the configuration ``signoff/pdh_core.toml``, whose one
+row, ``core_held_error``, judges the extracted core at every corner. The core sees what the channel gives it:
+
+- two CR-RC pulses of 1 us peaking time on the 0.25 V baseline, with 2.6 V and 0.4 V peaks, the small one in the
+  capture right after the large one
+- a 1 kOhm source and a 20 fF wire on the input. The shaper's closed-loop output impedance is 109 ohm at 100 kHz,
+  231 ohm at 1 MHz and 1.46 kOhm at 10 MHz (scratch AC deck of the shaper cell with its bias, schematic, tt,
+  2026-12-21), so 1 kOhm is the harder source in the pulse's band
+- the switch sequence of the sequencer with 5 ns edges through 1 kOhm: READ entered 0.5 us after the peak (the peak
+  bench at tt enters READ 0.46 us after the shaper peak), S1 one cycle later, S3 at two cycles and S4 at four, then
+  RESET at read_done and 96 cycles of RESET and SETTLE with the hold on VBL
+- the 5 uA bench current into ``ibias``, and VBL from 5 uA into the bias cell's six rppd segments and its
+  cap_cmim
+- the 5 pF ADC capacitor behind the microcontroller's MOS switches, precharged to the far end of the range and
+  read where the sample switch starts to open, 2.06 us into READ
+
+It prints ``err_out_mv`` and ``err_hold_mv`` for each capture and takes about 10 s of one core a corner.
+
 Peak-detect core layout
 -----------------------
 
