@@ -115,17 +115,14 @@ def channel(waves, expected=3):
     print(f"baseline_step_mv = {baseline_step(baselines[:1], baselines[1:]):.3f}")
 
 
-def peak(waves, expected=5, calibration=1):
-    """The first pulses calibrate the charge gain; the rest are judged."""
+def peak(waves, expected=5):
+    """Every capture is judged; the first, after wake, also gives the bench its charge gain."""
     starts, found = captures(waves)
     first, spurious = _assign(starts, found)
-    wanted = expected + calibration
-    if len(starts) != wanted or len(first) != wanted or spurious:
+    if len(starts) != expected or len(first) != expected or spurious:
         raise MeasureError(f"{len(starts)} pulses gave {len(first)} captures and {len(spurious)} spurious ones, "
-                           f"where {wanted} pulses and captures were expected")
-    for start in starts[:calibration]:
-        _describe(first[start], "calibration")
-    for index, start in enumerate(starts[calibration:]):
+                           f"where {expected} pulses and captures were expected")
+    for index, start in enumerate(starts):
         print(f"baseline_mv = {baseline(waves, start) * 1e3:.3f}")
         _describe(first[start], f"pulse {index + 1}")
         print(f"err_out_mv = {first[start].err_out_mv:.4f}")

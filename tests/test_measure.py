@@ -61,27 +61,49 @@ def test_channel_missing_event_fails(run, tmp_path, capsys):
     assert "not 3" in capsys.readouterr().err
 
 
-def test_peak_reports_each_error_with_its_sign(tmp_path, capsys):
-    run = Run(stop=70e-6)
-    heights, errors = (1.25, 2.6, 0.4, 2.0, 1.0, 1.5), (30.0, 1.0, -2.0, 0.5, 7.0, -7.5)
-    for index, (height, error) in enumerate(zip(heights, errors)):
+PEAK_HEIGHTS = (1.25, 2.6, 0.4, 2.0, 1.0)
+
+
+def peak_run(errors_mv, heights=PEAK_HEIGHTS, lost=None):
+    run = Run(stop=2e-6 + 11e-6 * len(heights))
+    for index, (height, error) in enumerate(zip(heights, errors_mv)):
         start = 2e-6 + 11e-6 * index
         run.pulse(start, height)
-        run.capture(start + 1.5e-6, height + error * 1e-3, height + 0.01)
-    found = figures(capsys, "peak", run.write(tmp_path))
-    assert found["err_out_mv"] == pytest.approx(list(errors[1:]), abs=0.01)
+        if index != lost:
+            run.capture(start + 1.5e-6, height + error * 1e-3, height + 0.01)
+    return run
+
+
+def test_peak_judges_every_capture_with_its_sign(tmp_path, capsys):
+    errors = (3.0, 1.0, -2.0, 0.5, -7.5)
+    found = figures(capsys, "peak", peak_run(errors).write(tmp_path))
+    assert found["err_out_mv"] == pytest.approx(list(errors), abs=0.01)
     assert found["err_hold_mv"] == pytest.approx([10.0] * 5, abs=0.01)
     assert found["baseline_mv"] == pytest.approx([250.0] * 5, abs=2)
 
 
+def test_peak_keeps_each_error_with_its_pulse(tmp_path, capsys):
+    errors = (-7.5, 0.5, -2.0, 1.0, 3.0)
+    found = figures(capsys, "peak", peak_run(errors).write(tmp_path))
+    assert found["err_out_mv"] == pytest.approx(list(errors), abs=0.01)
+
+
 def test_peak_with_a_lost_pulse_fails(tmp_path, capsys):
-    run = Run(stop=70e-6)
-    for index, height in enumerate((1.25, 2.6, 0.4, 2.0, 1.0, 1.5)):
-        run.pulse(2e-6 + 11e-6 * index, height)
-        if index != 3:
-            run.capture(3.5e-6 + 11e-6 * index, height, height)
+    assert measure.main(["peak", str(peak_run([0.0] * 5, lost=3).write(tmp_path))]) == 1
+    assert "4 captures" in capsys.readouterr().err
+
+
+def test_peak_with_a_sixth_pulse_fails(tmp_path, capsys):
+    run = peak_run([0.0] * 6, heights=PEAK_HEIGHTS + (1.5,))
     assert measure.main(["peak", str(run.write(tmp_path))]) == 1
-    assert "5 captures" in capsys.readouterr().err
+    assert "6 pulses" in capsys.readouterr().err
+
+
+def test_peak_with_a_spurious_capture_fails(tmp_path, capsys):
+    run = peak_run([0.0] * 5)
+    run.capture(9e-6, 0.3, 0.3)
+    assert measure.main(["peak", str(run.write(tmp_path))]) == 1
+    assert "1 spurious" in capsys.readouterr().err
 
 
 def test_test_mode_held_value(run, tmp_path, capsys):

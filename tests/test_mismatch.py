@@ -2,13 +2,12 @@ import pytest
 
 from kispdh import mismatch
 
-PEAKS = (2.6, 0.4, 2.0, 1.0, 1.5)
+PEAKS = (1.25, 2.6, 0.4, 2.0, 1.0)
 
 
 def peak_log(errors_out, errors_hold=None):
     errors_hold = errors_hold or [error - 5.0 for error in errors_out]
-    lines = ["charge_gain_mv_per_fc = 1.0e+01", "calibration: event at 8.500 us, valid at 10.1 us, shaper peak 1.2 V,"
-             " sampled 1.2 V, hold 1.2 V"]
+    lines = ["charge_gain_mv_per_fc = 1.0e+01"]
     for index, (peak, out, hold) in enumerate(zip(PEAKS, errors_out, errors_hold)):
         lines += ["baseline_mv = 250.100",
                   f"pulse {index + 1}: event at 19.5 us, valid at 21.1 us, shaper peak {peak:.4f} V, "
@@ -58,7 +57,7 @@ def test_peak_and_test_summary(tmp_path):
     code, text = summary(tmp_path, logs, [2.20, 2.30])
     assert code == 0
     # pulse 2: out -2 and -4, mean -3, sigma sqrt(2), worst -4; hold 5 mV lower
-    assert "2      0.4000    -3.000    1.414      -4.000     -8.000     1.414       -9.000" in text
+    assert "2      2.6000    -3.000    1.414      -4.000     -8.000     1.414       -9.000" in text
     assert "a worst of -4.000 mV" in text
     assert "Captures outside 8 mV: 0." in text
     assert "spans 2.2000 to 2.3000 V" in text
