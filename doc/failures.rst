@@ -238,3 +238,15 @@ and their n-well on the bias node, so the 3 V fall of ``pd`` pushed the charge o
 that node and drove its well junction forward. A copy of the run with a hold on the bias boost node stopped at the
 same point, and a copy with the filter gates on vss ran through. The filter gates are now on vss. In operation
 ``pd`` is at vss, and in power-down the reset switches preset the filter, so nothing else changes.
+
+Level shifter outputs still overlapped
+--------------------------------------
+
+The 14-device ``level_up`` that the first note above describes still crossed ``out`` and ``out_b`` near ground.
+A scratch deck that drives it with 0.3 ns input edges gave crossings of 0.01 to 0.04 V with the gates of one
+analog switch as its load (1 um NMOS, 2 um PMOS, 20 fF) and 0.13 to 0.30 V with the power-down gates of every block
+(tt, ss_cold and ff_hot, 2026-12-21): ``out_b`` fell about 0.3 ns before ``out`` rose, and ``out`` fell about 0.3 ns
+before ``out_b`` rose. The rising latch node, pulled up through a 0.5 um by 1 um PMOS, was the slow side, and the
+low-threshold first buffer stage did not make up for it. The shifter that replaced it (one inverter a side, latch
+pull-ups of 1.2 um by 0.45 um, see Design notes, Simulation cost) crosses at 1.4 to 3.3 V with either load,
+and its two outputs pass mid-supply within 0.18 ns of each other, the rising one first.
