@@ -15,7 +15,8 @@ set num_threads=1
 set xtrtol=15
 save i(vdet) v(xchip.inj) v(xchip.xanalog.shaper_out) v(xchip.xanalog.xpdh.hold) v(out) v(adc) v(valid)
 + v(xmcu.sample) v(timeout)
-tran 5n 13u 0 20n
+* the run ends just after the ADC switch opens, 12.08 us in at ss_cold, the latest corner
+tran 5n 12.3u 0 20n
 let det = i(vdet)
 let inj = v(xchip.inj)
 let shaper = v(xchip.xanalog.shaper_out)
