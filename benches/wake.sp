@@ -4,14 +4,15 @@ kispdh wake: the earliest pulse after power-down release that is held within 8 m
 .include $ROOT/benches/pins.spice
 
 * TRIALS
-* enable rises every 16 us and falls 13.5 us later, so each trial starts from 2.5 us of power-down. One
+* enable rises every 14.9 us and falls 12.4 us later, so each trial starts from 2.5 us of power-down. One
 * 80 fC pulse per trial (a peak near 1.05 V) arrives at the time that the arrival source holds, which the
-* control block moves between trials while the run is stopped.
-.param t_disable=13.7u enable_period=16u
-* The clock stops 0.3 us into each power-down, where the sequencer is held reset, and restarts 0.19 us
-* before the next release, so each trial runs 224 cycles.
-.param clock_cycles=224 clock_bursts_every=16u
-varrival arrival 0 8.9u
+* control block moves between trials while the run is stopped. A trial is decided when the ADC switch opens,
+* at most 12.0 us after enable (ss_cold, pulse at 8.2 us), so its measures end 12.3 us after enable.
+.param t_disable=12.6u enable_period=14.9u
+* The clock stops 0.35 us into each power-down, where the sequencer is held reset, and restarts 0.19 us
+* before the next release, so each trial runs 207 cycles.
+.param clock_cycles=207 clock_bursts_every=14.9u
+varrival arrival 0 8.4u
 bpulse vdd_pin det i = {80f/pulse_width} * max(0, min(1, min((time - v(arrival))/2n,
 + (v(arrival) + pulse_width + 2n - time)/2n)))
 
@@ -26,18 +27,21 @@ set xtrtol=15
 save v(valid) v(xmcu.sample) v(adc) v(xchip.xanalog.shaper_out)
 
 * BISECTION
-* Arrivals count from enable. The first trial, 8.7 us after enable, must hold its pulse; each later one
-* halves the interval between the latest arrival that failed and the earliest that held.
-let early = 6.7e-6
-let late = 8.7e-6
+* Arrivals count from enable. The first trial, 8.2 us after enable, must hold its pulse; each later one
+* halves the interval between the latest arrival that failed and the earliest that held, down to one clock
+* cycle. A pulse that arrives before the channel arms, about 7.2 us after enable (2 cycles to synchronise
+* enable, 48 of WAKE and 64 of SETTLE), is never held: its comparator rise falls in the first 8 cycles of ARMED,
+* which the sequencer discards.
+let early = 7.2e-6
+let late = 8.2e-6
 let offset = late
 let wake = 0
 let trial = 0
 let start = 0.2e-6
-let finish = 13.6e-6
+let finish = 12.5e-6
 stop when time > $&finish
-tran 5n 96u 0 20n
-while trial < 6
+tran 5n 72.2u 0 20n
+while trial < 5
   let held = 0
   let arrived = start + offset
   meas tran valid_top max v(valid) from=$&arrived to=$&finish
@@ -55,7 +59,7 @@ while trial < 6
   end
   if trial = 0
     if held = 0
-      echo "Error: a pulse 8.7 us after enable was not held within 8 mV"
+      echo "Error: a pulse 8.2 us after enable was not held within 8 mV"
     end
   end
   if held = 1
@@ -66,8 +70,8 @@ while trial < 6
   end
   let offset = (early + late) / 2
   let trial = trial + 1
-  let start = start + 16e-6
-  let finish = finish + 16e-6
+  let start = start + 14.9e-6
+  let finish = finish + 14.9e-6
   let next_arrival = start + offset
   alter varrival dc=$&next_arrival
   delete all
