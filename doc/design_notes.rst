@@ -763,3 +763,427 @@ The kept settings then met the redesigned front end, the bias start-up boost and
 The clean-clone ``.ci/run`` of commit d91cc43 on 2026-12-21 took 32.2 minutes on 8 cores and 250 core-minutes of
 CPU (``/usr/bin/time``), 2.5 times the plan's bar, so the bar stays in the pending list. The run of commit 4629f4b,
 the same circuits before a change to the measurement scripts' entry points, took 32.4 minutes and 252.
+
+Peak bench with five captures
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The peak bench spent its first 11 us capture on a 100 fC pulse whose held value was not judged. That capture is
+now judged like the others (its shaper peak is about 1.26 V at tt), and the 1.5 V pulse at the end is gone, so the
+bench holds five judged peaks (near 1.25 V, then 2.6, 0.4, 2.0 and 1.0 V) in 56.5 us instead of 67.5 us. Each small
+peak still follows a large one at re-arm, and the charges of the last four still come from the first capture's
+gain. Runs of ``signoff sim signoff/kispdh.toml peak --corner C --samples 0`` on the schematic, 2026-12-21, the old
+bench on commit e29b479 and the new one on the same circuits:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Accepted
+     - Rejected
+     - Iterations
+     - CPU
+     - ``err_out_mv``, in the order of the pulses
+   * - six captures, tt
+     - 26491
+     - 1642
+     - 79021
+     - 460 s
+     - (not judged), -0.5389, -1.4274, -0.8644, -1.6393, -0.5726
+   * - five captures, tt
+     - 22173
+     - 1344
+     - 66105
+     - 370 s
+     - -1.6816, -0.5389, -1.4274, -0.8644, -1.6393
+   * - five captures, ss_cold
+     - 22035
+     - 1481
+     - 69310
+     - 390 s
+     - -1.2319, -0.9285, -0.9591, -0.4101, -1.1718
+   * - five captures, ff_hot
+     - 22225
+     - 1529
+     - 67183
+     - 385 s
+     - -1.0798, -0.7106, -1.4737, -1.4366, -2.1263
+
+Every capture was found and judged at each corner. The four captures that both benches share give the same
+figures to 0.1 uV at tt, because nothing differs before the dropped pulse, and a run takes 16% fewer iterations.
+The worst figures are -1.68 mV at tt (the first capture), -1.23 mV at ss_cold and -2.13 mV at ff_hot (the 1.0 V
+capture). The README's figures come from commit d91cc43, before the estimated inner wire loads of the PDH core
+were dropped, and its ff_hot worst (-1.98 mV) is the same 1.0 V capture. ``err_hold_mv`` of the new first
+capture is +6.1 mV at tt, within the spread of the others.
+
+Level shifter with one inverter a side
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ten ``level_up`` cells had 14 transistors each: the input inverter on vddd, the cross-coupled pair and a
+two-inverter buffer on each side. They were 140 of the 382 sg13_hv transistors that every Newton iteration
+evaluates (the channel's 378 and the microcontroller's ADC switches). Each output is now driven by one inverter
+from its own latch node (``out`` from ``a``, ``out_b`` from ``b``), 10 transistors a cell. With no buffer to
+square the slow rising latch node, the sizes change:
+
+- latch pull-ups M5 and M6 of 1.2 um by 0.45 um (were 0.5 um by 1 um), so that the rising latch node is fast
+  enough for the output it drives to fall about when the other output rises;
+- pull-downs M3 and M4 of 8 um (were 4 um), so that they still overpower the stronger pull-ups at vddd = 1.08 V,
+  including sf at -40 C;
+- output inverters of 8 um NMOS and 4 um PMOS, the PMOS as in the old last stage, and the NMOS wide for a low
+  switching threshold.
+
+A scratch deck drives the old and the new cell side by side with 0.3 ns input edges, as the sequencer's output
+bridges do, into the heaviest load, the power-down pair (the NMOS gates of every block on ``out``, 5.6 um2,
+and their PMOS gates on ``out_b``, 7.0 um2, drawn as one 12.4 um NMOS and one 15.6 um PMOS, with 20 fF of wire
+each), and into the gates of one analog switch (1 um NMOS, 2 um PMOS, 20 fF). Edges are 10 to 90% of vdd,
+schematic, 2026-12-21:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, heaviest load
+     - tt, old
+     - tt, new
+     - ss_cold, old
+     - ss_cold, new
+     - ff_hot, old
+     - ff_hot, new
+   * - ``out`` rise / fall (ns)
+     - 0.27 / 0.29
+     - 0.32 / 0.18
+     - 0.30 / 0.31
+     - 0.44 / 0.25
+     - 0.24 / 0.28
+     - 0.27 / 0.16
+   * - ``out_b`` rise / fall (ns)
+     - 0.26 / 0.32
+     - 0.34 / 0.18
+     - 0.29 / 0.34
+     - 0.46 / 0.23
+     - 0.24 / 0.31
+     - 0.29 / 0.17
+   * - later output, from ``in`` rising / falling (ns)
+     - 1.10 / 1.84
+     - 0.81 / 1.95
+     - 1.45 / 3.13
+     - 1.71 / 4.60
+     - 0.95 / 1.41
+     - 0.63 / 1.29
+   * - ``out`` at the crossing of the outputs, rising / falling ``in`` (V)
+     - 0.25 / 0.13
+     - 2.49 / 2.16
+     - 0.22 / 0.15
+     - 1.84 / 1.44
+     - 0.30 / 0.16
+     - 2.85 / 2.47
+   * - the same with one switch as load (V)
+     - 0.03 / 0.01
+     - 2.91 / 2.58
+     - 0.02 / 0.01
+     - 2.17 / 1.70
+     - 0.04 / 0.02
+     - 3.29 / 2.92
+   * - static current from vdd, either state
+     - 2.3 pA
+     - 2.6 pA
+     - under 0.1 pA
+     - under 0.1 pA
+     - 349 pA
+     - 441 pA
+
+The rising edges into the power-down gates are up to 0.17 ns slower, the falling edges faster, and the delay
+is at most 4.6 ns against the one cycle (62.5 ns) that every break-before-make step leaves. The old cell crossed
+its outputs near ground (Design failures, Level shifter outputs still overlapped); the new one crosses them
+between 1.4 and 3.3 V, with both outputs briefly high. The static current stays at junction leakage, 4.4 nA for
+the ten cells at ff_hot against the stretch row's 1 uA. At slow_hot and fast_hot_low (3.0 V, 85 C) and at sf,
+-40 C, 3.0 V and 1.08 V, the same deck switched with delays of at most 3.9 ns.
+
+The switches were then run with the new cell through ``signoff sim signoff/kispdh.toml BENCH --corner C
+--samples 0`` on the schematic, 2026-12-21. The old cell's runs are of commit e984dfe (the five-capture peak
+bench), the new cell's of the same tree with only ``level_up`` changed. Each pair of test runs, and the settle
+pairs at tt and ss_cold, ran at the same time on the shared machine; the other CPU times were read at different
+loads and compare less well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Accepted, old / new
+     - Rejected, old / new
+     - Iterations, old / new
+     - CPU, old / new
+     - Figures, old / new
+   * - test, tt
+     - 5184 / 5173
+     - 357 / 425
+     - 16129 / 16430
+     - 115 s / 100 s
+     - held_v 2.27146 / 2.27140 V, ``err_out_mv`` -0.4849 / -0.4894
+   * - test, ss_cold
+     - 5179 / 5161
+     - 392 / 419
+     - 19144 / 19052
+     - 135 s / 111 s
+     - held_v 2.28820 / 2.28809 V, ``err_out_mv`` -0.5559 / -0.5524
+   * - test, ff_hot
+     - 5193 / 4904
+     - 405 / 404
+     - 16376 / 15401
+     - 108 s / 92 s
+     - held_v 2.24886 / 2.24877 V, ``err_out_mv`` -1.0829 / -1.0848
+   * - settle, tt
+     - 7436 / 7426
+     - 477 / 584
+     - 22492 / 22919
+     - 140 s / 126 s
+     - no wrong capture, the later pulse held, sampled 1.5141 / 1.5140 V
+   * - settle, ss_cold
+     - 7407 / 7400
+     - 536 / 564
+     - 25652 / 25672
+     - 137 s / 141 s
+     - the same, sampled 1.4180 / 1.4179 V
+   * - settle, ff_hot
+     - 7437 / 7414
+     - 527 / 569
+     - 22863 / 22837
+     - 145 s / 104 s
+     - the same
+   * - channel, tt
+     - 14740 / 14718
+     - 911 / 1134
+     - 44072 / 44972
+     - 261 s / 259 s
+     - 3 good events both, ``err_out_mv`` -1.4422 to -0.4868 / -1.4404 to -0.4911, baseline step 0.284 /
+       0.309 mV
+   * - channel, ss_cold
+     - / 14660
+     - / 1086
+     - / 47616
+     - / 292 s
+     - 3 good events, ``err_out_mv`` -0.9942 to -0.5540, baseline step -0.543 mV
+   * - channel, ff_hot
+     - / 14719
+     - / 1109
+     - / 44533
+     - / 255 s
+     - 3 good events, ``err_out_mv`` -1.4671 to -0.7389, baseline step 0.347 mV
+   * - peak, tt
+     - 22173 / 22167
+     - 1344 / 1662
+     - 66105 / 67177
+     - 370 s / 297 s
+     - ``err_out_mv`` moves by 0.006 mV at most, ``err_hold_mv`` by 0.006 mV
+   * - wake, tt (96 us bench)
+     - 33110 (d91cc43) / 33071
+     - 2407 (d91cc43) / 2760
+     - 100939 (d91cc43) / 102021
+     -
+     - wake_us 9.31378 (d91cc43) / 9.3139
+
+Every row of these benches stays met with its margin. The held error moves by at most 0.006 mV and the test
+spread by 0.001 points (0.995% to 0.996%, ff_hot against tt), well inside the 0.3 mV and 0.1 points that would
+call for an explanation, so the switch charge that the new crossing moves does not show in the held figures.
+
+The new cell leaves the points and the iterations as they were (within 2% either way, with up to a quarter more
+rejected points, from the faster falling edges) and makes each iteration cheaper. The circuit has 2827
+equations instead of 3127 and 16984 non-zeros instead of 18844, and 342 transistors instead of 382, each 10%
+fewer. Of the five pairs that ran together, four took 10% to 18% less CPU and one (settle at ss_cold) 3% more, so
+we count 10%, the share of the devices and equations, for every clocked run.
+
+The stability bench, whose operating points need gmin stepping, converged at tt with the new cell in 40247
+iterations (41007 in the d91cc43 run), with phase margins of 72.1 deg (CSA), 76.4 deg (shaper), 70.8 to 84.2 deg
+(PDH WRITE) and 74.7 to 100.7 deg (PDH READ). The enc bench at tt gave 376.8 e rms and a CSA charge loss of 1.29%.
+Neither was run at the other corners with the new cell, nor were the supply, droop, power and sequence benches.
+
+Wake bench trials
+~~~~~~~~~~~~~~~~~
+
+The wake bench finds the earliest pulse after power-down release that is held within 8 mV. A trial is decided
+when the ADC switch opens, 2 us into READ, and the 1.4 to 2.4 us of clock that followed in every trial served
+nothing. The bisection also spent one of its six trials on arrivals below 7.2 us after enable: a pulse that
+arrives before the channel arms (2 cycles to synchronise ``enable``, 48 of WAKE and 64 of SETTLE) raises the
+comparator within the first 8 cycles of ARMED, which the sequencer discards. The bench now bisects from 7.2 to
+8.2 us instead of 6.7 to 8.7 us, in five trials instead of six, to the same resolution of one clock cycle, and the
+first trial, at 8.2 us, must still hold its pulse or the run fails. Each trial ends 12.3 us after enable (the
+switch opens 12.0 us after enable at the latest, at ss_cold with the pulse at 8.2 us), so the bench simulates
+72.2 us with 1035 clock cycles instead of 96 us with 1344. The row still judges the same figure: the time from
+release to ``valid`` of the earliest arrival that is held.
+
+Runs of ``signoff sim signoff/kispdh.toml wake --corner C --samples 0`` on the schematic, 2026-12-21, both with
+the new level shifter (the 96 us bench at ss_cold and ff_hot is the clean-clone CI run of d91cc43):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Accepted
+     - Rejected
+     - Iterations
+     - CPU
+     - wake_us
+   * - 96 us, tt
+     - 33071
+     - 2760
+     - 102021
+     - 493 s
+     - 9.3139
+   * - 72.2 us, tt
+     - 25560
+     - 2188
+     - 79801
+     - 275 s
+     - 9.3139
+   * - 96 us, ss_cold (d91cc43)
+     - 32735
+     - 2513
+     - 102499
+     -
+     - 9.44039
+   * - 72.2 us, ss_cold
+     - 25209
+     - 2063
+     - 82058
+     - 297 s
+     - 9.43937
+   * - 96 us, ff_hot (d91cc43)
+     - 33001
+     - 2502
+     - 100813
+     -
+     - 9.12799
+   * - 72.2 us, ff_hot
+     - 25457
+     - 2119
+     - 78940
+     - 232 s
+     - 9.1267
+
+A run takes 20 to 22% fewer iterations. The figures are those of the longer bench, equal at tt and 1 ns apart at
+ss_cold and ff_hot, where the older run also had the old level shifter and the PDH core's inner wire loads.
+
+Test bench end
+~~~~~~~~~~~~~~
+
+The test bench ran 13 us, and its ADC switch opens 12.08 us in at ss_cold, the latest corner. It now stops at
+12.3 us, which drops the last 6% of its points in each of its 19 runs. Runs of ``signoff sim
+signoff/kispdh.toml test --corner C --samples 0``, schematic, 2026-12-21, with the new level shifter:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Accepted
+     - Rejected
+     - Iterations
+     - Figures
+   * - 13 us, tt
+     - 5173
+     - 425
+     - 16430
+     - held_v 2.27140 V, ``err_out_mv`` -0.4894, ``err_hold_mv`` -2.3923
+   * - 12.3 us, tt
+     - 4876
+     - 396
+     - 15408
+     - the same
+   * - 13 us, ss_cold
+     - 5161
+     - 419
+     - 19052
+     - held_v 2.28809 V, ``err_out_mv`` -0.5524, ``err_hold_mv`` -1.7865
+   * - 12.3 us, ss_cold
+     - 4803
+     - 369
+     - 17624
+     - the same
+
+CPU readings
+~~~~~~~~~~~~
+
+The machine was shared all day, and the CPU of one run moved by a factor of two with the load on it: the 12.3 us
+test bench at ss_cold took 51 s late in the day against 111 s for the 13 us bench earlier the same day, for 7%
+fewer iterations. The estimate below therefore scales counts, not CPU readings.
+
+CI estimate after these cuts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The estimate starts from the CPU that each bench took in the clean-clone CI run of d91cc43 (the ngspice time in
+each run's log, summed over its runs, 240 core-minutes; the supply and sequence benches print no account and are
+estimated from their time points at the test bench's cost a point). Each bench is scaled by the change of its
+Newton iterations (measured at tt, and at ss_cold where it was run) and by 0.9 a iteration for the level
+shifter, except the start-up bench, which has none. The planted faults are not built yet and are not counted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - d91cc43
+     - Iterations, after against before
+     - Estimate
+   * - peak
+     - 3 corners and 16 samples
+     - 135.2 min
+     - 0.85 (five captures, then the shifter's 2% more)
+     - 103.4 min
+   * - test
+     - 3 corners and 16 samples
+     - 28.0 min
+     - 0.92 (the shifter 0.99, the end 0.93)
+     - 23.2 min
+   * - wake
+     - 3 corners
+     - 24.0 min
+     - 0.79
+     - 17.1 min
+   * - stability
+     - 3 corners
+     - 18.0 min
+     - 0.98
+     - 15.9 min
+   * - channel
+     - 3 corners
+     - 12.5 min
+     - 1.02
+     - 11.5 min
+   * - supply
+     - 3 corners
+     - about 9 min
+     - 1.0 (not run)
+     - 8.2 min
+   * - droop
+     - 3 corners at 85 C
+     - 7.0 min
+     - 1.0 (not run)
+     - 6.3 min
+   * - settle
+     - 3 corners
+     - 6.7 min
+     - 1.0
+     - 6.0 min
+   * - power
+     - tt, and 3 corners at 85 C
+     - 5.2 min
+     - 1.0 (not run)
+     - 4.7 min
+   * - sequence
+     - tt
+     - about 3 min
+     - 1.0 (not run)
+     - 2.9 min
+   * - enc
+     - 3 corners
+     - 3.1 min
+     - 1.02
+     - 2.8 min
+   * - startup
+     - 3 corners
+     - 0.3 min
+     - 1.0 (not run)
+     - 0.3 min
+
+The whole of CI then comes to about 202 core-minutes of simulation, against 252 in the d91cc43 run and the
+plan's 100, so the bar is still missed. The 19 peak runs alone take about 100 core-minutes, and the drawn core,
+once extracted, adds capacitance but no devices. What is left is the clock on its analog pin, about 460 points per
+simulated microsecond, and the simulated time that the rows need: 7.2 us of wake before the first event of every
+run, and about 11 us a capture.
