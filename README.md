@@ -70,8 +70,8 @@ need shorter WAKE or SETTLE states, which the bias start-up and the baseline set
 
 Each block's shortest bench was also run at the crossings of the ranges (slow and hot, fast and hot at 3.0 V,
 passives against transistors both ways), outside CI, and every figure was met (Design notes, Crossings).
-The model, the sequencer's own benches and flow, the drawn core and the planted faults are not built yet, and
-signoff/pending lists them with the plan figures that are missed.
+The model, the sequencer's own benches and flow, the planted circuit fault that moves a figure of the model and
+the planted logic fault are not built yet, and signoff/pending lists them with the plan figures that are missed.
 
 ## Macro ports
 
@@ -116,7 +116,7 @@ signoff/pending.
 
 | command | what it does |
 |---|---|
-| `make check` | the test command: netlists the schematics, compiles the sequencer, runs pytest, then `signoff run` on each configuration in signoff/ |
+| `make check` | the test command: netlists the schematics, draws the core's layout, compiles the sequencer, runs pytest, then `signoff run` on each configuration in signoff/ |
 | `make typ` | the channel bench at tt, printing its figures |
 | `make corners` | every bench at every corner, with the 16 mismatch samples of the rows that have them |
 | `make mc` | the peak and test benches over 32 fixed-seed mismatch samples at tt, outside CI, summarised in doc/mismatch.rst |
