@@ -103,9 +103,9 @@ returns is amplified by Cdet/Cf into the CSA output. The ADC samples `out` again
 | rtl/ | the sequencer in synthesisable SystemVerilog |
 | benches/ | ngspice decks, one per bench, and the microcontroller side they share |
 | kispdh/ | Python measurement code that the benches call after each run |
-| tests/ | pytest cases for the measurement code, with their inputs in tests/cases/ |
-| signoff/ | the sign-off configuration, the copy of the locked limits, and the pending list |
-| doc/ | design notes, the review table and the design failures met on the way |
+| tests/ | pytest cases for the measurement code, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| signoff/ | the sign-off configurations of the channel (kispdh.toml) and of the drawn core alone (pdh_core.toml), the copies of the locked limits, and the pending list |
+| doc/ | design notes, the review table, the design failures met on the way, and pictures of the core's schematic and layout |
 
 ## Building and testing
 
