@@ -15,7 +15,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 SEQUENCER := build/kispdh_sequencer.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlist layout pdh-layout pdh-pex typ corners mc test check refresh-case clean
+.PHONY: all build netlist layout pdh-layout pdh-pex pictures typ corners mc test check refresh-case clean
 
 all: build
 
@@ -45,6 +45,18 @@ pdh-layout: build/xschem/pdh_core.spice build/gds/pdh_core.gds
 pdh-pex: build/xschem/pdh_core.spice build/gds/pdh_core.gds
 	$(SIGNOFF) extract signoff/pdh_core.toml pdh_core
 	$(SIGNOFF) run signoff/kispdh.toml --only spec
+
+# PICTURES
+# The committed PNGs of the core are made here. The sed step inlines xschem's layer styles, because ImageMagick's
+# SVG reader stops on the class references.
+pictures: build/gds/pdh_core.gds
+	$(KLAYOUT_PYTHON) layout/pdh_core_png.py build/gds/pdh_core.gds doc/pdh_core_layout.png
+	@mkdir -p build $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) --tcl 'set dark_colorscheme 0' --svg --plotfile $(abspath build/pdh_core.svg) -q -x xschem/pdh_core.sch
+	sed -e '/<style/,/<\/style>/d' -e '/<rect/d' -e 's/ style="fill:none;"//' \
+	  -e 's/ class="l[0-9]*"/ style="fill: #000000; stroke: #000000; stroke-width: 0.25;"/' build/pdh_core.svg \
+	  | magick -density 432 -font DejaVu-Sans -background white svg:- -flatten -trim +repage -strip -depth 8 \
+	  -colors 32 doc/pdh_core_schematic.png
 
 # SEQUENCER FOR D_COSIM
 $(SEQUENCER): rtl/kispdh_sequencer.sv

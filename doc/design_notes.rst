@@ -233,13 +233,10 @@ device is drawn at the node it parks. Supplies, biases and switch controls are l
 reason for its size beside it. The redrawn sheet netlists to the same devices, sizes, net names and port order as
 the label-only sheet it replaced.
 
-The picture doc/pdh_core_schematic.png is generated from the schematic by the command below, run from the project
-root. The sed step inlines the layer styles, because ImageMagick's SVG reader stops with "vector graphics nested too
-deeply" on the class references. The resistors' value text shows the kit's unevaluated expression in the picture.
-
-::
-
-   xschem --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc --tcl 'set dark_colorscheme 0' --svg --plotfile build/pdh_core.svg -q -x xschem/pdh_core.sch && sed -e '/<style/,/<\/style>/d' -e '/<rect/d' -e 's/ style="fill:none;"//' -e 's/ class="l[0-9]*"/ style="fill: #000000; stroke: #000000; stroke-width: 0.25;"/' build/pdh_core.svg | magick -density 432 -font DejaVu-Sans -background white svg:- -flatten -trim +repage -strip -depth 8 -colors 32 doc/pdh_core_schematic.png
+The picture doc/pdh_core_schematic.png is generated from the schematic by ``make pictures``, which also draws
+doc/pdh_core_layout.png from the GDS. The schematic's SVG goes through a sed step that inlines the layer styles,
+because ImageMagick's SVG reader stops with "vector graphics nested too deeply" on the class references. The
+resistors' value text shows the kit's unevaluated expression in the picture.
 
 - M2 is two units of M1, so M1 carries half of the OTA's output current. This doubles the Vg pole at 50 nA and
   allowed a faster OTA for READ settling. The OTA must then sink 32 uA when M1 carries 16 uA.
@@ -278,7 +275,7 @@ Peak-detect core layout
 
 The core is drawn by ``layout/pdh_core.tcl``, a Magic script that places the kit's own generator cells and wires
 them with plain paint. ``make layout`` runs it in batch and writes ``build/gds/pdh_core.gds``. The picture is
-``doc/pdh_core_layout.png``, made by ``layout/pdh_core_png.py``.
+``doc/pdh_core_layout.png``, made by ``layout/pdh_core_png.py`` through ``make pictures``.
 
 We chose a legible floorplan over a small one. Every device stands in one row with its gate contacts on a common
 top line and its width hanging down. Devices are grouped by function, and each group sits in its own tap ring.
