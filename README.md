@@ -123,6 +123,7 @@ signoff/pending.
 | `make refresh-case` | a pulse timed into a hold refresh, at tt |
 | `make pdh-layout` | draws the peak-detect core into build/gds/ and runs sign-off's DRC and LVS on it |
 | `make pdh-pex` | extracts the drawn core (capacitance only) and reruns every channel bench with it |
+| `make pictures` | redraws the PNGs of the core's schematic and layout in doc/ |
 
 `.ci/run` installs what is missing and calls `make check`. The last clean-clone run (commit d91cc43, empty HOME,
 2026-12-21) took 32.2 minutes on 8 cores and 250 core-minutes of CPU by `/usr/bin/time`, nearly all of it in
