@@ -166,7 +166,8 @@ def report(peak_folder, test_folder, commands):
              "Mismatch runs",
              "=============",
              "",
-             f"Fixed-seed mismatch samples of the schematic at tt, run by `make mc` on {today}:",
+             f"Fixed-seed mismatch samples at tt, run by `make mc` on {today}, with the peak-detect core extracted",
+             "from its layout (capacitance only) and the other cells from their schematics:",
              ""]
     lines += [f"- ``{command}``" for command in commands]
     lines += ["", "These runs are outside CI, whose mismatch rows judge 16 samples of the same benches.", ""]
