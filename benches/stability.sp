@@ -2,6 +2,14 @@ kispdh stability: loop gain of the CSA, the shaper, the PDH WRITE loop and the P
 .include $ROOT/spice/kispdh.spice
 .include $ROOT/benches/analog_armed.spice
 
+* OPERATING POINT
+* Every analysis solves the whole circuit afresh by dynamic gmin stepping alone (see the control block). While
+* armed, the channel's hold node is held only by leakage: S6 is open and the WRITE loop has cut M1 off. Gmin
+* stepping reaches 1e-12 S, but its last Newton solve without that gmin diverges from the hold node at ff_hot.
+* The include's 1 TOhm on every node therefore moves from rshunt to gshunt, where the stepping ends, and the
+* operating point keeps the same shunt.
+.options rshunt=1e30 gshunt=1e-12
+
 * CSA AND SHAPER PROBES
 * The channel is held armed, so the CSA sees the 10 pF detector and the shaper, and the shaper the PDH input.
 iprobe_in 0 in dc 0 ac 0
@@ -47,7 +55,21 @@ cadc adc 0 5p
 
 .control
 set num_threads=1
+
+* OPERATING POINT ROUTE
+* No direct Newton start, no true gmin stepping, no source stepping and no transient operating point.
+optran 0 1 0 0 1u 0
+set dyngmin
+
+* A failed analysis leaves no plot and a failed meas keeps its old value, so each analysis must make a plot
+* of its own and each measure must overwrite its sentinel; a miss prints an error and the figure stays out.
+set last = $curplot
 op
+strcmp same $last $curplot
+if $same = 0
+  echo "Error: no operating point for the supply levels"
+end
+set last = $curplot
 let logic = v(vddd)
 let supply = v(vdd)
 set logic_high = $&logic
@@ -58,27 +80,49 @@ set supply_high = $&supply
 * attached; the loop gain is the return ratio of its non-reciprocal part, T = -(y21 - y12) y12 / (y11 y22 - y12^2).
 alter iprobe_in ac=1
 ac dec 40 1k 1g
+strcmp same_in $last $curplot
+set last = $curplot
 set plot_in = $curplot
 alter iprobe_in ac=0
 alter iprobe_cout ac=1
 ac dec 40 1k 1g
+strcmp same_out $last $curplot
+set last = $curplot
 alter iprobe_cout ac=0
-let z11 = {$plot_in}.v(in)
-let z21 = {$plot_in}.v(xa.csa_out)
-let z12 = v(in)
-let z22 = v(xa.csa_out)
-let det = z11*z22 - z12*z21
-let y11 = z22/det
-let y12 = -z12/det
-let y21 = -z21/det
-let y22 = z11/det
-let loop = -(y21 - y12)*y12/(y11*y22 - y12*y12)
-let loop_db = db(loop)
-let loop_ph = 180/pi*cph(loop)
-meas ac csa_fc when loop_db=0 fall=1
-meas ac csa_ph find loop_ph at=csa_fc
-let csa_pm_deg = 180 + csa_ph - 360*floor((180 + csa_ph)/360)
-print csa_pm_deg
+if $same_in = 0
+  echo "Error: no operating point for the CSA's input probe"
+else
+  if $same_out = 0
+    echo "Error: no operating point for the CSA's output probe"
+  else
+    let z11 = {$plot_in}.v(in)
+    let z21 = {$plot_in}.v(xa.csa_out)
+    let z12 = v(in)
+    let z22 = v(xa.csa_out)
+    let det = z11*z22 - z12*z21
+    let y11 = z22/det
+    let y12 = -z12/det
+    let y21 = -z21/det
+    let y22 = z11/det
+    let loop = -(y21 - y12)*y12/(y11*y22 - y12*y12)
+    let loop_db = db(loop)
+    let loop_ph = 180/pi*cph(loop)
+    let csa_fc = -1
+    let csa_ph = 1e30
+    meas ac csa_fc when loop_db=0 fall=1
+    meas ac csa_ph find loop_ph at=csa_fc
+    if csa_fc < 0
+      echo "Error: the CSA loop gain has no crossover"
+    else
+      if csa_ph > 1e29
+        echo "Error: no CSA loop phase at the crossover"
+      else
+        let csa_pm_deg = 180 + csa_ph - 360*floor((180 + csa_ph)/360)
+        echo "csa_pm_deg = $&csa_pm_deg"
+      end
+    end
+  end
+end
 
 * SHAPER
 * Its loop closes only through nets inside the cell, so the margin is estimated from the closed-loop
@@ -86,21 +130,45 @@ print csa_pm_deg
 * This read 1 to 2 deg above a copy of the shaper broken at its OTA input.
 alter iprobe_vbase ac=1
 ac lin 1 2meg 2meg
+strcmp same_h0 $last $curplot
+set last = $curplot
 let h0 = 1/real(1/(v(xa.shaper_out)/v(xa.vbase)))
 set plot_h0 = $curplot
 ac dec 40 1k 1g
+strcmp same_sweep $last $curplot
+set last = $curplot
 alter iprobe_vbase ac=0
-let response = v(xa.shaper_out)/v(xa.vbase)
-let loop = response/({$plot_h0}.h0 - response)
-let loop_db = db(loop)
-let loop_ph = 180/pi*cph(loop)
-meas ac shaper_fc when loop_db=0 fall=1 from=100k
-meas ac shaper_ph find loop_ph at=shaper_fc
-let shaper_pm_deg = 180 + shaper_ph - 360*floor((180 + shaper_ph)/360)
-print shaper_pm_deg
+if $same_h0 = 0
+  echo "Error: no operating point for the shaper at 2 MHz"
+else
+  if $same_sweep = 0
+    echo "Error: no operating point for the shaper sweep"
+  else
+    let response = v(xa.shaper_out)/v(xa.vbase)
+    let loop = response/({$plot_h0}.h0 - response)
+    let loop_db = db(loop)
+    let loop_ph = 180/pi*cph(loop)
+    let shaper_fc = -1
+    let shaper_ph = 1e30
+    meas ac shaper_fc when loop_db=0 fall=1 from=100k
+    meas ac shaper_ph find loop_ph at=shaper_fc
+    if shaper_fc < 0
+      echo "Error: the shaper loop gain has no crossover above 100 kHz"
+    else
+      if shaper_ph > 1e29
+        echo "Error: no shaper loop phase at the crossover"
+      else
+        let shaper_pm_deg = 180 + shaper_ph - 360*floor((180 + shaper_ph)/360)
+        echo "shaper_pm_deg = $&shaper_pm_deg"
+      end
+    end
+  end
+end
 
 * PDH WRITE LOOP
 * The hold node is the non-inverting input and the drive is the inverting one, so hold/inn = T/(1 + T).
+* The six margins are printed together, and only when every case gave one.
+set write_values = ( )
 alter vcore_in ac=1
 foreach level 0.4 2.6
   foreach current 50n 1u 16u
@@ -108,27 +176,44 @@ foreach level 0.4 2.6
     alter vhold dc=$level
     alter isink dc=$current
     ac dec 40 1k 1g
-    let response = v(xp.hold)/v(xp.inn)
-    let loop = response/(1 - response)
-    let loop_db = db(loop)
-    let loop_ph = 180/pi*cph(loop)
-    echo "write loop at $level V and $current in M1:"
-    * A loop whose gain starts below 1 has no crossover, and its margin is printed as 0.
-    if loop_db[0] > 0
-      meas ac write_fc when loop_db=0 fall=1
-      meas ac write_ph find loop_ph at=write_fc
-      let pdh_write_pm_deg = 180 + write_ph - 360*floor((180 + write_ph)/360)
+    strcmp same $last $curplot
+    set last = $curplot
+    if $same = 0
+      echo "Error: no operating point for the write loop at $level V and $current in M1"
     else
-      echo "the loop gain stays below 1 from 1 kHz up"
-      let pdh_write_pm_deg = 0
+      let response = v(xp.hold)/v(xp.inn)
+      let loop = response/(1 - response)
+      let loop_db = db(loop)
+      let loop_ph = 180/pi*cph(loop)
+      * A loop whose gain starts below 1 has no crossover, and its margin is 0.
+      if loop_db[0] > 0
+        let write_fc = -1
+        let write_ph = 1e30
+        meas ac write_fc when loop_db=0 fall=1
+        meas ac write_ph find loop_ph at=write_fc
+        if write_fc < 0
+          echo "Error: the write loop at $level V and $current in M1 has no crossover"
+        else
+          if write_ph > 1e29
+            echo "Error: no write loop phase at $level V and $current in M1"
+          else
+            let margin = 180 + write_ph - 360*floor((180 + write_ph)/360)
+            echo "write loop at $level V and $current in M1: crossover $&write_fc Hz, margin $&margin deg"
+            set write_values = ( $write_values $&margin )
+          end
+        end
+      else
+        echo "write loop at $level V and $current in M1: the loop gain stays below 1 from 1 kHz up"
+        set write_values = ( $write_values 0 )
+      end
     end
-    print pdh_write_pm_deg
   end
 end
 alter vcore_in ac=0
 
 * PDH READ FOLLOWER
 * The hold drives the non-inverting input and the follower closes through S3, so inn/hold = T/(1 + T).
+set read_values = ( )
 alter isink dc=0
 alter vcore_s1 dc=0
 alter vcore_s2 dc=0
@@ -141,21 +226,53 @@ foreach gate $supply_high 0
   foreach level 0.4 2.6
     alter vhold dc=$level
     ac dec 40 1k 1g
-    let response = v(xp.inn)/v(xp.hold)
-    let loop = response/(1 - response)
-    let loop_db = db(loop)
-    let loop_ph = 180/pi*cph(loop)
-    echo "read follower at $level V, ADC switch gate at $gate V:"
-    if loop_db[0] > 0
-      meas ac read_fc when loop_db=0 fall=1
-      meas ac read_ph find loop_ph at=read_fc
-      let pdh_read_pm_deg = 180 + read_ph - 360*floor((180 + read_ph)/360)
+    strcmp same $last $curplot
+    set last = $curplot
+    if $same = 0
+      echo "Error: no operating point for the read follower at $level V, ADC switch gate at $gate V"
     else
-      echo "the loop gain stays below 1 from 1 kHz up"
-      let pdh_read_pm_deg = 0
+      let response = v(xp.inn)/v(xp.hold)
+      let loop = response/(1 - response)
+      let loop_db = db(loop)
+      let loop_ph = 180/pi*cph(loop)
+      if loop_db[0] > 0
+        let read_fc = -1
+        let read_ph = 1e30
+        meas ac read_fc when loop_db=0 fall=1
+        meas ac read_ph find loop_ph at=read_fc
+        if read_fc < 0
+          echo "Error: the read follower at $level V, ADC switch gate at $gate V has no crossover"
+        else
+          if read_ph > 1e29
+            echo "Error: no read follower phase at $level V, ADC switch gate at $gate V"
+          else
+            let margin = 180 + read_ph - 360*floor((180 + read_ph)/360)
+            echo "read follower at $level V, ADC switch gate at $gate V: crossover $&read_fc Hz, margin $&margin deg"
+            set read_values = ( $read_values $&margin )
+          end
+        end
+      else
+        echo "read follower at $level V, ADC switch gate at $gate V: the loop gain stays below 1 from 1 kHz up"
+        set read_values = ( $read_values 0 )
+      end
     end
-    print pdh_read_pm_deg
   end
+end
+
+* PDH FIGURES
+if $#write_values = 6
+  foreach value $write_values
+    echo "pdh_write_pm_deg = $value"
+  end
+else
+  echo "Error: $#write_values of the six write loop cases gave a margin"
+end
+if $#read_values = 4
+  foreach value $read_values
+    echo "pdh_read_pm_deg = $value"
+  end
+else
+  echo "Error: $#read_values of the four read follower cases gave a margin"
 end
 rusage all
 .endc
