@@ -64,14 +64,8 @@ set dyngmin
 * A failed analysis leaves no plot and a failed meas keeps its old value, so each analysis must make a plot
 * of its own and each measure must overwrite its sentinel; a miss prints an error and the figure stays out.
 set last = $curplot
-op
-strcmp same $last $curplot
-if $same = 0
-  echo "Error: no operating point for the supply levels"
-end
-set last = $curplot
-let logic = v(vddd)
-let supply = v(vdd)
+let logic = @vddd[dc]
+let supply = @vdd[dc]
 set logic_high = $&logic
 set supply_high = $&supply
 
