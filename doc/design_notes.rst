@@ -759,10 +759,120 @@ time, so none is proposed.
 Operating points
 ~~~~~~~~~~~~~~~~
 
-The stability bench has no clock: its 280 s at tt go into 16 operating points (one ``op`` and 15 ``ac`` sweeps,
-each of which solves its own), about 2300 Newton iterations each by dynamic gmin stepping. Direct Newton iteration
-fails within 100 and within 1000 iterations, and without gmin stepping ngspice ends in its transient operating
-point, which had not finished one point after 200 s. The AC sweeps themselves take 11 s.
+The stability bench has no clock. It runs 14 AC analyses (two for the CSA, two for the shaper, six WRITE and
+four READ cases), and ngspice solves the operating point of the whole circuit before each one: the armed channel
+and the second peak-detect core with its own bias, 5024 equations with the core extracted. The READ switch levels
+are read from the supply sources, so no separate ``op`` is run. The AC sweeps themselves take about 10 s.
+
+Every operating point takes one route. The control block starts with ``optran 0 1 0 0 1u 0`` and ``set
+dyngmin``: no direct Newton start, dynamic gmin stepping alone, no true gmin stepping, no source stepping and no
+transient operating point. The deck moves the 1 TOhm that the armed include puts from every node to ground from
+``rshunt`` to ``gshunt`` (``.options rshunt=1e30 gshunt=1e-12``), so that the stepping ends at that conductance
+instead of a last Newton solve without it. At tt this operating point equals the one with rshunt within 3 uV on
+the CSA's nodes and 20 uV on the floating outputs, and every figure of the bench is unchanged.
+
+A failed analysis leaves no plot, and a failed ``meas`` keeps its old value. The deck therefore checks that each
+AC analysis made a plot of its own and that each measure overwrote its sentinel. A miss prints an error and no
+figure, and the six WRITE and four READ margins are printed only when every case gave one. Scratch copies showed
+both: with no route allowed, every analysis printed its error and no figure came out, and with the READ crossover
+and the shaper phase measures made to miss, only the CSA and WRITE figures were printed.
+
+Why Newton failed with the extracted core, from scratch copies of the bench's ``run.sp`` at ff_hot that solve one
+``op`` each (2026-12-21):
+
+- Direct Newton from zero reached NaN within 101 iterations, with the armed include's nodesets on the CSA's
+  input, ``rf1`` to ``rf11`` and bias filter, and diverged in 400 iterations with ``nodedamping``. Nodesets act
+  only in that direct start and in the first gmin step at 1e-3 S, so they cannot steer gmin stepping.
+- Dynamic gmin stepping reached 1e-12 S, and its last solve with only rshunt left diverged, also with 1000
+  iterations (``itl1=1000``). The nodes that failed to converge were in the channel's PDH, comparator and shaper.
+  The cause is the channel's hold node. While armed, S6 is open and the WRITE loop has cut M1 off, so only
+  leakage holds it: 0.68 V at ff_hot with ``inn`` at 0.23 V and ``ota`` and ``vg`` at vdd, against 0.26 V at tt
+  with the loop in regulation. A 1 TOhm resistor on that node alone let dynamic gmin stepping finish in 2925
+  iterations, and one on ``out``, which S4 also leaves to leakage, did not.
+- Source stepping alone stopped at 15.44 % of the supplies. Gmin stepping in fixed steps (``gminsteps`` 10 and
+  40, 200 iterations a step) failed at 1e-6 S and 1e-5 S.
+- Adding gshunt and keeping rshunt converged as well (2797 iterations), but the second 1 TOhm on the
+  pseudo-resistor nodes moved the CSA output by 18 mV and its margin by 0.11 deg at tt, so the shunt was moved
+  rather than doubled.
+- A smaller iteration limit per gmin step cut one ff_hot operating point from 3350 iterations to 2329
+  (``itl2=20``) and 1973 (``itl2=10``), but ``itl2=7`` took 35652, ``itl2=5`` failed, and ``itl2=20`` lost the
+  WRITE case at 2.6 V and 1 uA at ss_cold in the whole bench. The default of 50 is kept.
+- A first ``op`` seeds nothing. With a direct Newton start allowed, an ``op``, two AC analyses after it and a
+  second ``op`` took 3428, 3477, 3477 and 3669 iterations, each by dynamic gmin stepping, which starts from zero.
+  The PDH sweep therefore cannot keep the channel's solution within one deck, and option ``noopac`` skips the
+  operating point only in a linear circuit.
+
+Before and after, with the core extracted (2026-12-21). The runs after are ``signoff sim signoff/kispdh.toml
+stability --corner C --samples 0``. Before, tt is the same command, and ss_cold and ff_hot are the same deck run by
+hand on the run folder's header and netlist. CPU is ngspice's analysis time on the shared machine, read under
+different loads (6.4 ms an iteration before at tt, 8.1 ms after), so the iterations are the measure to compare.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Routes before
+     - Iterations, CPU before
+     - Iterations, CPU after
+   * - tt
+     - 15 by dynamic gmin
+     - 40868, 260 s
+     - 38480, 311 s
+   * - ss_cold
+     - 15 by dynamic gmin
+     - 54043, 409 s
+     - 49315, 340 s
+   * - ff_hot
+     - 10 by source stepping, 4 by the transient operating point, 1 failed
+     - 122815, 976 s
+     - 42461, 377 s
+
+Figures before and after, in degrees, lowest and highest of the WRITE and READ cases:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CSA
+     - Shaper
+     - WRITE
+     - READ
+   * - tt, before
+     - 72.14
+     - 76.69
+     - 64.06 to 81.34
+     - 69.73 to 99.72
+   * - tt, after
+     - 72.14
+     - 76.69
+     - 64.06 to 81.34
+     - 69.73 to 99.72
+   * - ss_cold, before
+     - 68.61
+     - 72.05
+     - 69.47 to 85.91
+     - 75.54 to 100.55
+   * - ss_cold, after
+     - 68.61
+     - 72.05
+     - 69.47 to 85.91
+     - 75.54 to 100.55
+   * - ff_hot, before
+     - 75.78
+     - 87.48
+     - 53.79 to 78.30, one case repeated
+     - 64.65 to 90.86
+   * - ff_hot, after
+     - 75.78
+     - 87.48
+     - 53.79 to 78.30
+     - 64.65 to 97.89
+
+Before, at ff_hot, the WRITE case at 2.6 V and 50 nA lost its operating point and printed the margin of the case
+before it again (61.75 deg, against 59.79 deg after). Two READ cases read 90.86 and 72.24 deg, against 97.89 and
+68.37 deg after, in a run that took four operating points from the transient fallback. After, every figure at tt
+and ss_cold is the same as before within 0.0001 deg, and the ff_hot margins agree with the scratch deck that holds
+the PDH part alone (Peak-detect core layout) within 0.01 deg for WRITE and 0.05 deg for READ.
 
 Tolerances, solver and clock source
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -282,10 +282,10 @@ Stability bench lost its operating points with the extracted core
 With the extracted core, ``signoff sim signoff/kispdh.toml stability --corner ff_hot`` failed dynamic and true gmin
 stepping at every analysis. Source stepping found most operating points and ngspice's transient operating point the
 rest, until one transient operating point stopped with 'timestep too small' at the CSA's ``rf1``. The failed AC
-analysis left no plot of its own, so the bench measured the previous case's plot again. Gmin stepping reached 1e-12
-S at every node, and its last solve, with only the 1 TOhm rshunt left, diverged from the armed channel's hold node.
-That node is held by leakage alone while armed, because S6 is open and the WRITE loop has cut M1 off (0.68 V against
-0.23 V at ``inn`` at ff_hot, with ``ota`` and ``vg`` at vdd). A scratch copy with a 1 TOhm resistor on that node
-alone converged, and one on ``out`` did not. The bench now moves the 1 TOhm from rshunt to gshunt, so that dynamic
-gmin stepping ends at it, and allows no other route. Each AC analysis must make a plot of its own and each measure
-must overwrite its sentinel, otherwise the bench prints an error and no figure.
+analysis left no plot of its own, so the bench measured the previous case's plot again. Gmin stepping reached
+1e-12 S at every node, and its last solve, with only the 1 TOhm rshunt left, diverged from the armed channel's hold
+node. That node is held by leakage alone while armed, because S6 is open and the WRITE loop has cut M1 off (0.68 V
+against 0.23 V at ``inn`` at ff_hot, with ``ota`` and ``vg`` at vdd). A scratch copy with a 1 TOhm resistor on that
+node alone converged, and one on ``out`` did not. The bench now moves the 1 TOhm from rshunt to gshunt, so that
+dynamic gmin stepping ends at it, and allows no other route. Each AC analysis must make a plot of its own and each
+measure must overwrite its sentinel, otherwise the bench prints an error and no figure.
