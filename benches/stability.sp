@@ -61,8 +61,8 @@ set num_threads=1
 optran 0 1 0 0 1u 0
 set dyngmin
 
-* A failed analysis leaves no plot and a failed meas keeps its old value, so each analysis must make a plot
-* of its own and each measure must overwrite its sentinel; a miss prints an error and the figure stays out.
+* Each analysis must make a plot of its own and each measure must overwrite its sentinel, because a failed
+* analysis leaves no plot and a failed meas keeps its old value. A miss prints an error and no figure.
 set last = $curplot
 let logic = @vddd[dc]
 let supply = @vdd[dc]
