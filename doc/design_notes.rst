@@ -389,12 +389,11 @@ net's wire capacitors at a time at 2.6 V and 16 uA showed which nodes set the ma
 the output stage and lowering their tracks gave 52.5 deg. At that point ``na``, ``gb``, ``x``, ``nb``, ``nr``
 and ``ota`` were still worth 2 to 4 deg each, and reordering the folded-cascode devices gave 53.8 deg.
 
-``signoff sim signoff/kispdh.toml stability --corner ff_hot --samples 0`` (2026-12-21) gave no figures on either
-layout. The whole channel's operating point fails in gmin and source stepping at every analysis and falls back to
-a transient operating point. On the earlier layout the CSA loop then had no crossover. On the present layout the
-transient operating point itself failed before the WRITE case at 2.6 V and 50 nA (timestep too small at the CSA's
-``rf1`` node), and ngspice kept the previous case's measures. Its other cases gave the scratch deck's WRITE
-figures, the same lowest READ figure (64.65 deg) and a CSA margin of 75.8 deg.
+The stability bench itself first gave no figures at ff_hot on either layout, because its operating points fell
+back to ngspice's transient operating point (Operating points, and Design failures, Stability bench lost its
+operating points with the extracted core). With its operating points found by dynamic gmin stepping,
+``signoff sim signoff/kispdh.toml stability --corner ff_hot --samples 0`` on the present layout gives a lowest
+WRITE margin of 53.79 deg and a lowest READ margin of 64.65 deg, within 0.05 deg of the scratch deck.
 
 Bias
 ----
