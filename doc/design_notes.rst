@@ -1271,6 +1271,10 @@ iterations (41007 in the d91cc43 run), with phase margins of 72.1 deg (CSA), 76.
 (PDH WRITE) and 74.7 to 100.7 deg (PDH READ). The enc bench at tt gave 376.8 e rms and a CSA charge loss of 1.29%.
 Neither was run at the other corners with the new cell, nor were the supply, droop, power and sequence benches.
 
+The cell was not kept. In the clean-clone ``.ci/run`` of commit 5ee28f2 (2026-12-21) it lost the armed channel's
+operating point at ss_cold in the enc and stability benches, which the 14-transistor cell passes, and the
+14-transistor cell is back (Design failures, Ten-device level shifter lost the operating point at ss_cold).
+
 Wake bench trials
 ~~~~~~~~~~~~~~~~~
 

@@ -284,9 +284,10 @@ A scratch deck that drives it with 0.3 ns input edges gave crossings of 0.01 to 
 analog switch as its load (1 um NMOS, 2 um PMOS, 20 fF) and 0.13 to 0.30 V with the power-down gates of every block
 (tt, ss_cold and ff_hot, 2026-12-21): ``out_b`` fell about 0.3 ns before ``out`` rose, and ``out`` fell about 0.3 ns
 before ``out_b`` rose. The rising latch node, pulled up through a 0.5 um by 1 um PMOS, was the slow side, and the
-low-threshold first buffer stage did not make up for it. The shifter that replaced it (one inverter a side, latch
-pull-ups of 1.2 um by 0.45 um, see Design notes, Simulation cost) crosses at 1.4 to 3.3 V with either load,
-and its two outputs pass mid-supply within 0.18 ns of each other, the rising one first.
+low-threshold first buffer stage did not make up for it. A shifter with one inverter a side and latch
+pull-ups of 1.2 um by 0.45 um (Design notes, Simulation cost) crossed at 1.4 to 3.3 V with either load, and its
+two outputs passed mid-supply within 0.18 ns of each other, the rising one first. It was not kept (Ten-device
+level shifter lost the operating point at ss_cold), so the 14-device cell and its overlap near ground stand.
 
 Stability bench lost its operating points with the extracted core
 -----------------------------------------------------------------
@@ -301,3 +302,17 @@ against 0.23 V at ``inn`` at ff_hot, with ``ota`` and ``vg`` at vdd). A scratch 
 node alone converged, and one on ``out`` did not. The bench now moves the 1 TOhm from rshunt to gshunt, so that
 dynamic gmin stepping ends at it, and allows no other route. Each AC analysis must make a plot of its own and each
 measure must overwrite its sentinel, otherwise the bench prints an error and no figure.
+
+Ten-device level shifter lost the operating point at ss_cold
+------------------------------------------------------------
+
+The clean-clone ``.ci/run`` of commit 5ee28f2 (2026-12-21) gave no enc and no stability figures at ss_cold. In
+both benches the armed channel's operating point failed dynamic and true gmin stepping and source stepping. In the
+enc bench ngspice's transient operating point then left a channel with no shaped pulse (0.29 mV/fC), and the
+stability bench, which allows no transient operating point, stopped at its first analysis. The ten-device
+``level_up`` had come in after both benches last ran at ss_cold. With only that cell put back to the 14-device one,
+``signoff sim signoff/kispdh.toml enc --corner ss_cold --samples 0`` gave 332 e rms and 0.92% charge loss, and the
+stability bench at ss_cold ran through. The 14-device cell is back. Each shifter's latch is bistable with static
+inputs, so every operating point of the armed channel must also settle ten latches, and the stronger pull-ups of
+the ten-device cell are the likely change of path. That was not traced further.
+
