@@ -1467,3 +1467,8 @@ plan's 100, so the bar is still missed. The 19 peak runs alone take about 100 co
 once extracted, adds capacitance but no devices. What is left is the clock on its analog pin, about 460 points per
 simulated microsecond, and the simulated time that the rows need: 7.2 us of wake before the first event of every
 run, and about 11 us a capture.
+
+Measured with the core extracted, the level shifter back at 14 devices and the stability bench's new operating
+point route, the clean-clone ``.ci/run`` of commit 0eaf479 (2026-12-21) took 31.5 minutes on 8 cores and 228
+core-minutes of CPU by ``/usr/bin/time`` (13589 s user, 77 s system), against 250 in the run of d91cc43. The bar
+stays unmet.

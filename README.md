@@ -19,30 +19,34 @@ wake, arm, write, read, reset, refresh, test injection and a time-out, and the c
 
 ## Results
 
-Every figure below comes from the schematic, because no layout is drawn yet. They are from the last full
-`signoff run signoff/kispdh.toml`, the one that `.ci/run` made on a clean clone of commit d91cc43 on 2026-12-21,
-which ended `SIGNOFF OPEN` with every row met and only the unbuilt rows of signoff/pending open. Corners are tt
-(3.3 V, 27 C), ss_cold (3.0 V, -40 C, passives wcs) and ff_hot (3.6 V, 85 C, passives bcs). Mismatch figures are
-16 fixed-seed samples at tt. The margin is the distance from the worst figure to the limit, in the row's unit. The
-last column names the bench.
+Every channel bench simulates the peak-detect core extracted from its layout (capacitance only) and the other
+cells from their schematics, so held error, droop and every other channel figure below are on the extracted core.
+The core-alone row is the drawn core in its own configuration. The figures are from the last full `signoff run` of
+both configurations, the one that `.ci/run` made on a clean clone of commit 0eaf479 on 2026-12-21:
+signoff/kispdh.toml ended `SIGNOFF OPEN` with every row met and only the unbuilt rows of signoff/pending open, and
+signoff/pdh_core.toml ended `SIGNOFF PASS` (DRC, LVS, extraction, the core bench and the planted layout fault).
+Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, passives wcs) and ff_hot (3.6 V, 85 C, passives bcs).
+Mismatch figures are 16 fixed-seed samples at tt. The margin is the distance from the worst figure to the limit,
+in the row's unit. The last column names the bench.
 
 | row | limit | tt | worst, where | margin | bench |
 |---|---|---|---|---|---|
 | function (good events of 3, spurious captures counted against) | at least 3 | 3 | 3 at every corner | 0 events | channel |
-| held-peak error, output minus shaper peak, 0.4 to 2.6 V | within 8 mV | -1.52 to -0.35 mV | -1.98 mV, ff_hot | 6.02 mV | peak |
-| held-peak error over mismatch | within 8 mV | -2.32 to +1.00 mV | -2.32 mV, sample 8 | 5.68 mV | peak |
-| droop at 85 C, 0.4 V and 2.6 V holds | within 0.1 V/ms | -0.0027 V/ms | +0.0046 V/ms, ff_hot | 0.095 V/ms | droop |
+| held-peak error, output minus shaper peak, 0.4 to 2.6 V | within 8 mV | -1.13 to +0.38 mV | -1.37 mV, ff_hot | 6.63 mV | peak |
+| held-peak error over mismatch | within 8 mV | -1.55 to +1.45 mV | -1.55 mV, sample 10 | 6.45 mV | peak |
+| held-peak error of the core alone, 2.6 V and 0.4 V peaks | within 8 mV | -2.09 to +0.53 mV | -3.66 mV, ss_cold | 4.34 mV | core |
+| droop at 85 C, 0.4 V and 2.6 V holds | within 0.1 V/ms | -0.0023 to +0.0006 V/ms | +0.0024 V/ms, ff_hot | 0.098 V/ms | droop |
 | wake-up, power-down release to a held pulse | at most 20 us | 9.31 us | 9.44 us, ss_cold | 10.56 us | wake |
 | wake-up (stretch) | at most 10 us | 9.31 us | 9.44 us, ss_cold | 0.56 us | wake |
 | ENC with a 10 pF detector, from .noise | at most 800 e rms | 376 e | 420 e, ff_hot | 380 e | enc |
-| test-mode held output | within 4% of tt | 2.2716 V | 2.2491 V, ff_hot (0.99%) | 3.01 points | test |
-| test-mode held output over mismatch | within 4% of tt | 2.2655 to 2.2875 V | 2.2875 V, sample 6 (0.70%) | 3.30 points | test |
+| test-mode held output | within 4% of tt | 2.2723 V | 2.2500 V, ff_hot (0.98%) | 3.02 points | test |
+| test-mode held output over mismatch | within 4% of tt | 2.2680 to 2.2898 V | 2.2898 V, sample 6 (0.77%) | 3.23 points | test |
 | active power, both supplies | at most 2 mW | 1.218 mW | | 0.782 mW | power |
-| powered-down current at 85 C (stretch) | at most 1 uA | | 0.016 uA, ff_hot | 0.984 uA | power |
+| powered-down current at 85 C (stretch) | at most 1 uA | 0.008 uA | 0.017 uA, ff_hot | 0.983 uA | power |
 | CSA phase margin, 10 pF detector | at least 45 deg | 72.1 deg | 68.6 deg, ss_cold | 23.6 deg | stability |
-| shaper phase margin (estimate, see below) | at least 45 deg | 76.2 deg | 71.6 deg, ss_cold | 26.6 deg | stability |
-| PDH WRITE loop, 50 nA to 16 uA in M1 | at least 45 deg | 68.9 deg | 59.8 deg, ff_hot | 14.8 deg | stability |
-| PDH READ follower, ADC switch closed and open | at least 45 deg | 72.5 deg | 67.9 deg, ff_hot | 22.9 deg | stability |
+| shaper phase margin (estimate, see below) | at least 45 deg | 76.7 deg | 72.1 deg, ss_cold | 27.1 deg | stability |
+| PDH WRITE loop, 50 nA to 16 uA in M1 | at least 45 deg | 64.1 deg | 53.8 deg, ff_hot | 8.8 deg | stability |
+| PDH READ follower, ADC switch closed and open | at least 45 deg | 69.7 deg | 64.7 deg, ff_hot | 19.7 deg | stability |
 | bias start-up after release and after a supply ramp | at most 20 us | 1.97 us | 2.32 us, ss_cold | 17.7 us | startup |
 | CSA charge left on the detector at the shaper peak | under 3% | 1.29% | 1.98%, ff_hot | 1.02 points | enc |
 | pulse peaking during SETTLE presented as a capture | none | 0 | 0 at every corner | 0 captures | settle |
@@ -51,16 +55,20 @@ last column names the bench.
 | pile-up at READ entry or pulse lost to power-down presented as valid | none | 0 | tt only | 0 captures | sequence |
 | first pulse after a power-down during a capture held within 8 mV | at least 1 | 1 | tt only | 0 captures | sequence |
 | 10 mV, 10 ns steps on vdd and on vss while armed: captures | none | 0 | 0 at every corner | 0 captures | supply |
-| 10 mV vdd step 0.5 us into READ: output move | within 1 mV | -0.24 mV | -0.28 mV, ff_hot | 0.72 mV | supply |
-| 10 mV vss step 1.0 us into READ: output move | within 1 mV | -0.70 mV | -0.73 mV, ff_hot | 0.27 mV | supply |
-| 100 mV vdd ramp over 1 us in READ: output minus shaper peak | within 8 mV | +2.03 mV | -4.05 mV, ff_hot | 3.95 mV | supply |
+| 10 mV vdd step 0.5 us into READ: output move | within 1 mV | -0.26 mV | -0.32 mV, ff_hot | 0.68 mV | supply |
+| 10 mV vss step 1.0 us into READ: output move | within 1 mV | -0.71 mV | -0.74 mV, ff_hot | 0.26 mV | supply |
+| 100 mV vdd ramp over 1 us in READ: output minus shaper peak | within 8 mV | +2.66 mV | -3.49 mV, ff_hot | 4.51 mV | supply |
+
+The drawn core is 301.4 um by 122.0 um (36762 um2) with 953 fF of extracted wiring, and passes the kit's DRC and
+LVS (Design notes, Peak-detect core layout). Both planted faults are caught in the same run: a CSA input device
+drawn ten times too long fails the ENC row, and an input-pair half wired to the wrong side in the layout fails LVS.
 
 The test-mode spread is the largest departure from the tt value over corners and mismatch, against the 4% of the
-specification. The hold-node error, which carries the OTA offset, spans -9.6 to +22.1 mV over the 32 samples of
-`make mc` (Mismatch runs), while the output error spans -2.32 to +1.00 mV: the READ follower removes the offset
-that WRITE added. The shaper loop closes only through nets inside the cell, so its margin is estimated from the
+specification. The hold-node error, which carries the OTA offset, spans -11.5 to +25.5 mV over the 32 samples of
+`make mc` on the extracted core (Mismatch runs), while the output error spans -2.19 to +1.52 mV: the READ
+follower removes the offset that WRITE added. The shaper loop closes only through nets inside the cell, so its margin is estimated from the
 closed-loop response to VBASE. ENC is an estimate from .noise of the armed channel, because ngspice has no
-periodic noise analysis. The supply bench prints the READ coupling from vdd to the output, 0.023 at tt.
+periodic noise analysis. The supply bench prints the READ coupling from vdd to the output, 0.025 at tt.
 
 The wake stretch margin at ss_cold is 0.56 us. Most of the 9.44 us is fixed by the state table: two cycles to
 synchronise `enable`, 48 cycles of WAKE and 64 of SETTLE (7.1 us), and the 8 cycles after S5 opens in which a
@@ -69,7 +77,8 @@ wcs passives, then the comparator fall, the 4-cycle quiet count and the 3 cycles
 need shorter WAKE or SETTLE states, which the bias start-up and the baseline settling set.
 
 Each block's shortest bench was also run at the crossings of the ranges (slow and hot, fast and hot at 3.0 V,
-passives against transistors both ways), outside CI, and every figure was met (Design notes, Crossings).
+passives against transistors both ways), outside CI, and every figure was met (Design notes, Crossings). Those
+runs were on the schematic core and have not been repeated on the drawn one.
 The model, the sequencer's own benches and flow, the planted circuit fault that moves a figure of the model and
 the planted logic fault are not built yet, and signoff/pending lists them with the plan figures that are missed.
 
@@ -125,8 +134,8 @@ signoff/pending.
 | `make pdh-pex` | extracts the drawn core (capacitance only) and reruns every channel bench with it |
 | `make pictures` | redraws the PNGs of the core's schematic and layout in doc/ |
 
-`.ci/run` installs what is missing and calls `make check`. The last clean-clone run (commit d91cc43, empty HOME,
-2026-12-21) took 32.2 minutes on 8 cores and 250 core-minutes of CPU by `/usr/bin/time`, nearly all of it in
-ngspice. That misses the plan's budget of 100 core-minutes, which stays in signoff/pending with its attempts
-(Design notes, Simulation cost). On a 2-core machine the same run would take about two hours, at or over
-the 120 minutes that CI allows.
+`.ci/run` installs what is missing and calls `make check`. The last clean-clone run (commit 0eaf479, empty HOME,
+2026-12-21) took 31.5 minutes on 8 cores and 228 core-minutes of CPU by `/usr/bin/time` (13589 s user, 77 s
+system), nearly all of it in ngspice. That misses the plan's budget of 100 core-minutes, which stays in
+signoff/pending with its attempts (Design notes, Simulation cost). On a 2-core machine the same run would take
+about two hours, at or over the 120 minutes that CI allows.
