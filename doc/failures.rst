@@ -316,3 +316,13 @@ stability bench at ss_cold ran through. The 14-device cell is back. Each shifter
 inputs, so every operating point of the armed channel must also settle ten latches, and the stronger pull-ups of
 the ten-device cell are the likely change of path. That was not traced further.
 
+
+Mismatch sample 23 stopped at the CSA bias node (open)
+------------------------------------------------------
+
+``make mc`` on commit 610f3a9 (2026-12-21, peak bench, 32 samples at tt, core extracted, 14-device level shifter)
+lost sample 23: ngspice stopped with 'timestep too small' at ``xchip.xanalog.ib_csa`` at 9.67 us, during the
+first capture after wake. The other 31 samples ran, and so did all 32 in the ``make mc`` run of the same day with
+the ten-device level shifter, as well as the 16 samples that CI judges. The node is the one where the wake bench
+stopped before the CSA filter gates moved to vss (Wake at ss_cold stopped at the CSA bias node). The cause has not
+been traced yet, so the sample stays in the run as a miss and doc/mismatch.rst counts it as not run.

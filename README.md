@@ -64,9 +64,9 @@ LVS (Design notes, Peak-detect core layout). Both planted faults are caught in t
 drawn ten times too long fails the ENC row, and an input-pair half wired to the wrong side in the layout fails LVS.
 
 The test-mode spread is the largest departure from the tt value over corners and mismatch, against the 4% of the
-specification. The hold-node error, which carries the OTA offset, spans -11.5 to +25.5 mV over the 32 samples of
-`make mc` on the extracted core (Mismatch runs), while the output error spans -2.19 to +1.52 mV: the READ
-follower removes the offset that WRITE added. The shaper loop closes only through nets inside the cell, so its margin is estimated from the
+specification. The hold-node error, which carries the OTA offset, spans -14.0 to +17.2 mV over the 31 samples of
+`make mc` on the extracted core that ran (Mismatch runs; sample 23 stopped in the simulation, Design failures),
+while the output error spans -2.17 to +1.51 mV: the READ follower removes the offset that WRITE added. The shaper loop closes only through nets inside the cell, so its margin is estimated from the
 closed-loop response to VBASE. ENC is an estimate from .noise of the armed channel, because ngspice has no
 periodic noise analysis. The supply bench prints the READ coupling from vdd to the output, 0.025 at tt.
 
