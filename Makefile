@@ -15,7 +15,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 SEQUENCER := build/kispdh_sequencer.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlist layout pdh-layout pdh-pex pictures typ corners mc test check refresh-case clean
+.PHONY: all build netlist layout pdh-layout pdh-pex pictures typ corners mc test check refresh-case datasheet enc-cdet clean
 
 all: build
 
@@ -82,6 +82,24 @@ mc: build
 # a pulse timed into a hold refresh, run by hand at tt
 refresh-case: build
 	$(SIGNOFF) sim signoff/kispdh.toml refresh --corner tt
+
+# DATASHEET
+# doc/datasheet.md is built from the record in doc/records. RESULTS and RUN record a sign-off run's folder first,
+# for example RESULTS=build/signoff/kispdh RUN="signoff run signoff/kispdh.toml on commit 1234abc, 2026-12-21".
+datasheet: build/tb/timing.txt
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) -m kispdh.datasheet $(if $(RESULTS),--results $(RESULTS) --run "$(RUN)") $(if $(ENC),--enc $(ENC))
+
+build/tb/timing.txt: rtl/kispdh_sequencer.sv tb/kispdh_sequencer_timing.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o build/tb/timing.vvp $^
+	vvp -n build/tb/timing.vvp > $@
+
+# ENC over detector capacitance at tt, for the datasheet's plot. The rows hold at 10 pF, so sign-off's miss at 40 pF
+# is printed and does not stop the target.
+enc-cdet: build
+	-$(SIGNOFF) sim signoff/kispdh.toml enc -j 2 --corner tt --samples 0 --at cdet=2p,5p,10p,20p,40p
+	$(MAKE) datasheet ENC=build/signoff/kispdh.sim.enc/spec/values.csv
 
 # CHECKS
 test:

@@ -14,7 +14,8 @@ vs4 s4 0 0
 vs5 s5 0 0
 vs6 s6 0 0
 vinj inj 0 0
-cdet in vdd 10p
+.param cdet=10p
+cdet in vdd {cdet}
 xa vdd 0 vddd in ibias vtest out pd csa_rst bl s1 s2 s3 s4 s5 s6 inj peak kispdh_analog
 
 * The CSA input is held only by its GOhm feedback device, and gmin stepping alone can lose the operating

@@ -9,6 +9,8 @@ kispdh enc: charge gain from .tran and ENC from .noise, with the analog channel 
 * The detector returns to vdd, as the channel's connection rule asks.
 iq vdd in dc 0 ac 1 pwl(0 0 2u 0 2.001u 0.5u 2.020u 0.5u 2.021u 0 7u 0 7.001u 5u 7.020u 5u 7.021u 0)
 
+.csparam cdet={cdet}
+
 .control
 set num_threads=1
 save v(xa.shaper_out) v(in)
@@ -27,7 +29,7 @@ meas tran large_base find v(xa.shaper_out) at=6.95u
 meas tran large_peak max v(xa.shaper_out) from=7u to=10u
 meas tran large_tpeak max_at v(xa.shaper_out) from=7u to=10u
 meas tran in_at_peak find v(in) at=large_tpeak
-let csa_loss_pct = 100*10p*(in_at_peak - in_base)/100f
+let csa_loss_pct = 100*cdet*(in_at_peak - in_base)/100f
 set plot_tran = $curplot
 
 * The peak must fall 0.5 to 2 us after the charge and exceed 1 mV/fC.
