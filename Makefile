@@ -15,7 +15,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 SEQUENCER := build/kispdh_sequencer.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlist layout pdh-layout pdh-pex pictures typ corners mc test check refresh-case clean
+.PHONY: all build netlist layout pdh-layout pdh-pex pictures typ corners mc test check refresh-case flow clean
 
 all: build
 
@@ -82,6 +82,15 @@ mc: build
 # a pulse timed into a hold refresh, run by hand at tt
 refresh-case: build
 	$(SIGNOFF) sim signoff/kispdh.toml refresh --corner tt
+
+# SEQUENCER THROUGH ORFS
+# The same script as the flow bench, with the work folder in build/flow. The committed picture of the routed block
+# is cut down from the flow's own image.
+FLOW_IMAGE := build/flow/reports/ihp-sg13g2/kispdh_sequencer/base/final_routing.webp.png
+
+flow:
+	flow/run.sh
+	magick $(FLOW_IMAGE) -resize 480x480 -colors 32 -strip -depth 8 doc/sequencer_routed.png
 
 # CHECKS
 test:
