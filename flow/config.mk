@@ -21,7 +21,6 @@ export HOLD_SLACK_MARGIN = 0.1
 # The core is larger than the logic needs, because the platform's ring and TopMetal stripes need about 100 um.
 export DIE_AREA  = 0 0 135.36 137.34
 export CORE_AREA = 17.28 17.64 118.08 119.70
-export PLACE_DENSITY = 0.6
 export MAKE_TRACKS = $(FLOW_DIR)/tracks.tcl
 
 # CLOCK TREE
