@@ -332,8 +332,8 @@ Sequencer hold repair ran out of buffers
 ----------------------------------------
 
 The first constraints for the sequencer's flow gave the clock its 0.5 ns of jitter for hold as well as setup. After
-the clock tree, the hold repair saw 58 endpoints short by up to 0.82 ns (every register-to-register path by about
-0.4 ns at the fast corner), inserted 101 delay buffers and stopped at its buffer limit (RSZ-0060), so the flow
+the clock tree, the hold repair saw 58 endpoints short by up to 0.82 ns (register-to-register paths by up to
+0.39 ns at the fast corner), inserted 101 delay buffers and stopped at its buffer limit (RSZ-0060), so the flow
 failed in the clock tree stage. Jitter does not act between a launch and a capture on the same edge, so the
 uncertainty is now set for setup only. The repair then adds four delay cells, on the ``test`` and ``read_done``
 inputs, and the routed hold slack is 0.116 ns at the fast corner (Sequencer layout flow, Results).

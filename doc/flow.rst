@@ -124,10 +124,10 @@ Liberty loaded and the constraints above.
      - slow
    * - violations after detailed routing (``route_violations``)
      - 0
-     -
+     - none
    * - nets with antenna violations
      - 0
-     -
+     - none
    * - logic power at 16 MHz (``logic_power_uw``)
      - 59.3 uW
      - typical, 1.2 V, 25 C
@@ -136,13 +136,13 @@ Liberty loaded and the constraints above.
      - slow / fast
    * - cells (without fill)
      - 258
-     -
+     - none
    * - cell area
      - 4257 um2
-     -
+     - none
    * - die area
      - 18590 um2
-     -
+     - none
 
 The worst setup path is the recovery check from ``enable``, and the worst data path is an input to its
 synchroniser. Both start 25 ns into the cycle. Between registers the longest path is 2.6 ns, with 59.6 ns of slack
