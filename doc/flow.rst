@@ -3,10 +3,11 @@ Sequencer layout flow
 
 The sequencer (``rtl/kispdh_sequencer.sv``) goes through OpenROAD-flow-scripts as installed (``$FLOW_HOME``) on
 the stock ihp-sg13g2 platform. ``flow/run.sh`` runs synthesis, floorplan, placement, clock tree, routing and the
-finish stage in ``build/flow``, then times the routed database once for each corner and prints the figures. It is
-the ``flow`` bench of the sign-off configuration, and ``make flow`` runs it by hand. Nothing of ORFS is copied
-into the project: the flow reads ``flow/config.mk`` as its design configuration, with the constraints, tracks and
-routing script beside it.
+finish stage in ``build/flow``, then times the routed database in one openroad session for each corner
+(``flow/report.tcl``). ``kispdh.flow`` prints the figures from those sessions and from the flow's route metrics,
+and fails on any that is missing or not a finite number. The script is the ``flow`` bench of the sign-off
+configuration, and ``make flow`` runs it by hand. Nothing of ORFS is copied into the project. The flow reads
+``flow/config.mk`` as its design configuration, with the constraints, tracks and routing script beside it.
 
 Synthesis
 ---------

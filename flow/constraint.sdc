@@ -32,9 +32,9 @@ set_output_delay -max [expr {0.4 * $clk_period}] -clock clk $outputs
 set_output_delay -min 0 -clock clk $outputs
 
 # EXCEPTIONS
-# rst_n and enable clear every register at once, and their release reaches the state through the run_sync
-# pair while the other registers are held at their reset values, so removal at one register is harmless.
-# Recovery stays timed.
+# rst_n and enable clear every register at once. Their release reaches the state only through the run_sync
+# pair, and nothing that the outputs show moves before that, so a register that leaves reset one cycle late is
+# harmless and removal is not checked. Recovery stays timed.
 set_false_path -hold -from [get_ports {rst_n enable}]
 
 # peak comes from the comparator and has no clock. Its first register is a synchroniser stage, so only the

@@ -29,21 +29,8 @@ for stage in synth floorplan place cts route finish; do
 done
 
 # FIGURES
-results=$work/results/ihp-sg13g2/kispdh_sequencer/base
-logs=$work/logs/ihp-sg13g2/kispdh_sequencer/base
-for file in "$results/6_final.odb" "$results/6_final.spef" "$logs/5_2_route.json"; do
-  [ -s "$file" ] || { echo "missing flow result: $file" >&2; exit 1; }
-done
-
-python3 - "$logs/5_2_route.json" <<'PYTHON' || { echo "no violation count in $logs/5_2_route.json" >&2; exit 1; }
-import json, sys
-metrics = json.load(open(sys.argv[1]))
-print("route_violations = %d" % int(metrics["detailedroute__route__drc_errors"]))
-print("route_antenna_nets = %d" % int(metrics["detailedroute__antenna__violating__nets"]))
-PYTHON
-
 # One openroad session for each corner, so that no corner's latency leaks into another.
-declare -A figure
+results=$work/results/ihp-sg13g2/kispdh_sequencer/base
 for corner in slow:sg13g2_stdcell_slow_1p08V_125C fast:sg13g2_stdcell_fast_1p32V_m40C typ:sg13g2_stdcell_typ_1p20V_25C; do
   name=${corner%%:*}
   echo "flow: timing and power at $name" >&2
@@ -52,24 +39,7 @@ for corner in slow:sg13g2_stdcell_slow_1p08V_125C fast:sg13g2_stdcell_fast_1p32V
     tail -n 20 "$work/report_$name.log" >&2
     exit 1
   fi
-  while read -r key _ value; do
-    figure[$key]=$value
-  done < <(grep -E '^[a-z0-9_]+ = ' "$work/report_$name.log")
 done
 
-# PRINTED FIGURES
-# setup at the slow corner and hold at the fast one are judged; the others are for the datasheet
-print() {
-  [ -n "${figure[$2]:-}" ] || { echo "no figure $2 in $work/report_*.log" >&2; exit 1; }
-  echo "$1 = ${figure[$2]}"
-}
-print setup_slack_ns setup_slack_slow_ns
-print hold_slack_ns hold_slack_fast_ns
-print setup_slack_fast_ns setup_slack_fast_ns
-print hold_slack_slow_ns hold_slack_slow_ns
-print logic_power_uw logic_power_typ_uw
-print logic_power_slow_uw logic_power_slow_uw
-print logic_power_fast_uw logic_power_fast_uw
-print cell_count cell_count
-print cell_area_um2 cell_area_um2
-print die_area_um2 die_area_um2
+cd "$root"
+python3 -m kispdh.flow "$work"
