@@ -125,10 +125,10 @@ Liberty loaded and the constraints above.
      - slow
    * - violations after detailed routing (``route_violations``)
      - 0
-     - none
+     - no corner
    * - nets with antenna violations
      - 0
-     - none
+     - no corner
    * - logic power at 16 MHz (``logic_power_uw``)
      - 59.3 uW
      - typical, 1.2 V, 25 C
@@ -137,13 +137,13 @@ Liberty loaded and the constraints above.
      - slow / fast
    * - cells (without fill)
      - 258
-     - none
+     - no corner
    * - cell area
      - 4257 um2
-     - none
+     - no corner
    * - die area
      - 18590 um2
-     - none
+     - no corner
 
 The worst setup path is the recovery check from ``enable``, and the worst data path is an input to its
 synchroniser. Both start 25 ns into the cycle. Between registers the longest path is 2.6 ns, with 59.6 ns of slack
@@ -158,10 +158,11 @@ every input held still and 70.8 uW with every input toggling every other cycle (
 the same database). The fast corner's 73 uW stays far below the 0.3 mW that the channel's judged power leaves for
 the logic.
 
-The run took 195 s of user and 32 s of system CPU time (188 s wall), with ``NUM_CORES = 2`` on this machine
-while other jobs used about half of its eight cores. Detailed routing is 70 to 110 s of it and global routing
-about 35 s, of which each spends about 20 s on pin access. An earlier run on a quieter machine took 165 s of user
-CPU time.
+Two runs of the bench took 195 and 209 s of user and about 30 s of system CPU time (188 and 197 s wall), with
+``NUM_CORES = 2`` on this machine while other jobs used about half of its eight cores. Detailed routing is 70 to
+110 s of it and global routing about 30 s, of which each spends 12 to 22 s on pin access. The tools themselves
+account for about 150 s, and the rest is the flow's Makefile and the three timing sessions. An earlier run with
+the placement density at 0.6, on a quieter machine, took 165 s of user CPU time.
 
 .. image:: sequencer_routed.png
    :alt: routed sequencer, from the flow's final routing image
