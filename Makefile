@@ -15,7 +15,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 SEQUENCER := build/kispdh_sequencer.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlist layout pdh-layout pdh-pex pictures typ corners mc test check refresh-case datasheet enc-cdet clean
+.PHONY: all build netlist layout pdh-layout pdh-pex pictures typ corners mc test check refresh-case datasheet enc-cdet flow clean
 
 all: build
 
@@ -100,6 +100,15 @@ build/tb/timing.txt: rtl/kispdh_sequencer.sv tb/kispdh_sequencer_timing.sv
 enc-cdet: build
 	-$(SIGNOFF) sim signoff/kispdh.toml enc -j 2 --corner tt --samples 0 --at cdet=2p,5p,10p,20p,40p
 	$(MAKE) datasheet ENC=build/signoff/kispdh.sim.enc/spec/values.csv
+
+# SEQUENCER THROUGH ORFS
+# The same script as the flow bench, with the work folder in build/flow. The committed picture of the routed block
+# is cut down from the flow's own image.
+FLOW_IMAGE := build/flow/reports/ihp-sg13g2/kispdh_sequencer/base/final_routing.webp.png
+
+flow:
+	flow/run.sh
+	magick $(FLOW_IMAGE) -resize 480x480 -colors 32 -strip -depth 8 doc/sequencer_routed.png
 
 # CHECKS
 test:
