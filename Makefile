@@ -15,7 +15,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 SEQUENCER := build/kispdh_sequencer.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlist layout pdh-layout pdh-pex pictures typ corners mc test check refresh-case clean
+.PHONY: all build netlist layout pdh-layout pdh-pex pictures typ corners mc test check refresh-case logic clean
 
 all: build
 
@@ -62,6 +62,11 @@ pictures: build/gds/pdh_core.gds
 $(SEQUENCER): rtl/kispdh_sequencer.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
+
+# SEQUENCER TESTBENCHES
+# self-checking testbench and reset test in Icarus, the logic bench of signoff/kispdh.toml
+logic:
+	sh tb/run_logic.sh
 
 # BENCHES
 typ: build
