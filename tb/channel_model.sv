@@ -39,6 +39,7 @@ module channel_model (
     real last_charge;
     real comparator_delay;
     real held_error;
+    real last_rise, last_fall;              // of the comparator output
     logic charging, comparator_input, clamped;
     logic [31:0] error_state;
 
@@ -54,6 +55,8 @@ module channel_model (
         last_charge      = -1.0;
         comparator_delay = 30.0;
         held_error       = 0.0;
+        last_rise        = -1.0;
+        last_fall        = -1.0;
         charging         = 1'b0;
         clamped          = 1'b1;
         error_state      = 32'h1234_5678;
@@ -138,6 +141,9 @@ module channel_model (
 
     always @(negedge inj)
         if (!pd && !csa_rst && !bl) add_pulse(2.0 * VBASE - TEST_PEAK, 1000.0);
+
+    always @(posedge peak) last_rise = $realtime;
+    always @(negedge peak) last_fall = $realtime;
 
     always @(posedge s4) begin
         held_error = next_error();

@@ -533,7 +533,7 @@ module sequencer_tb;
     // The second pulse starts lead_ns ahead of the edge that enters READ, the fifth edge after the comparator
     // falls, and charges the hold until S5 closes.
     task automatic case_pileup_read(input real lead_ns, input real delay_ns);
-        realtime fell, entry, rise;
+        realtime fell, entry, rise, drop;
         start_case($sformatf("pile-up %.0f ns before READ entry, comparator delay %.0f ns", lead_ns, delay_ns));
         channel.comparator_delay = delay_ns;
         pulse(1.0);
@@ -541,15 +541,44 @@ module sequencer_tb;
         for (int n = 0; n < 2000 && peak; n++) #1;
         fell = $realtime;
         repeat (3) @(posedge clk);
-        #(4 * HALF_PERIOD - lead_ns);
+        #(6 * HALF_PERIOD - lead_ns);
         pulse(1.9);
         for (int n = 0; n < 200 && s2; n++) #1;
         entry = $realtime;
-        for (int n = 0; n < 300 && !peak; n++) #1;
-        rise = $realtime;
-        if (peak) $display("  READ entered %.1f ns after the comparator fell, and it rose again %.1f ns after entry",
-                           entry - fell, rise - entry);
-        `CHECK(peak && !s2, "case setup", "the pile-up did not raise the comparator around READ entry");
+        #300;
+        rise = channel.last_rise;
+        drop = channel.last_fall;
+        $display("  READ entered %.1f ns after the comparator fell; the pile-up held it high from %.1f to %.1f ns",
+                 entry - fell, rise - entry, drop - entry);
+        `CHECK(rise > fell + 50.0, "case setup", "the pile-up did not raise the comparator around READ entry");
+        finish_capture();
+        channel.comparator_delay = 30.0;
+        pulse(0.8);
+        finish_capture();
+        expect_counts(1, 1, 0);
+    endtask
+
+    // A pile-up that starts charging the hold about 20 ns before READ entry, with the comparator delay chosen so
+    // that its whole pulse falls between the entry edge and the next one. The channel is evaluated on a 10 ns grid
+    // (0.7 ns + 10 k), so the first and last charging steps are known in advance.
+    task automatic case_short_pileup();
+        realtime entry, first_step, stop_step;
+        start_case("pile-up whose comparator pulse falls between two clock edges");
+        pulse(1.0);
+        for (int n = 0; n < 2000 && !peak; n++) #1;
+        for (int n = 0; n < 2000 && peak; n++) #1;
+        repeat (3) @(posedge clk);
+        entry      = $realtime + 6 * HALF_PERIOD;
+        first_step = 0.7 + 10.0 * $floor((entry - 20.7) / 10.0);
+        stop_step  = 0.7 + 10.0 * ($floor((entry - 0.7) / 10.0) + 1.0);
+        channel.comparator_delay = entry + HALF_PERIOD - (first_step + stop_step) / 2.0;
+        #(first_step - 8.0 - $realtime);
+        pulse(1.9);
+        #(entry - $realtime + 300.0);
+        $display("  comparator high from %.1f to %.1f ns after READ entry", channel.last_rise - entry,
+                 channel.last_fall - entry);
+        `CHECK(channel.last_rise > entry && channel.last_fall < entry + 2 * HALF_PERIOD, "case setup",
+               "the comparator pulse is not between the entry edge and the next one");
         finish_capture();
         channel.comparator_delay = 30.0;
         pulse(0.8);
@@ -606,9 +635,10 @@ module sequencer_tb;
     endtask
 
     // power-down with the clock stopped, in the state that holds at that moment
-    task automatic power_down_here(input string where);
+    task automatic power_down_here(input string where, input int state);
         int held_mode;
         held_mode = mode_m;
+        `CHECK(held_mode == state, "case setup", $sformatf("%s is not %s", mode_name(held_mode), mode_name(state)));
         stop_clock();
         #23;
         enable = 0;
@@ -632,41 +662,41 @@ module sequencer_tb;
         #40;
         `CHECK(pd && s6 && !ready, "power-down", "not parked");
         #100;
-        power_down_here("OFF");
+        power_down_here("OFF", 0);
 
         #10 enable = 0;
         #200 enable = 1;
         run(20);
-        power_down_here("WAKE");
+        power_down_here("WAKE", 1);
         #10 enable = 0;
         #200 enable = 1;
         run(60);
-        power_down_here("SETTLE");
+        power_down_here("SETTLE", 2);
         run(100);
-        power_down_here("ARMED");
+        power_down_here("ARMED", 3);
         run_until(1200, 1, 1'b1, took);
-        power_down_here("REFRESH");
+        power_down_here("REFRESH", 4);
         pulse(1.5);
         run(5);
         `CHECK(mode_m == 5, "case setup", "TRACK not reached");
-        power_down_here("TRACK");
+        power_down_here("TRACK", 5);
         answer_after = -1;
         pulse(1.5);
         run_until(300, 11, 1'b1, took);
-        power_down_here("READ");
+        power_down_here("READ", 6);
         answer_after = 10;
         pulse(1.5);
         run_until(300, 11, 1'b1, took);
         run_until(100, 8, 1'b1, took);
-        power_down_here("RESET");
+        power_down_here("RESET", 7);
         channel.add_pulse(2.0, 30000.0);
         run_until(400, 10, 1'b1, took);
         run(5);
-        power_down_here("RESET after a time-out");
+        power_down_here("RESET after a time-out", 7);
         request_test();
         run_until(100, 0, 1'b1, took);
         run(2);
-        power_down_here("ARMED with the injector stepped");
+        power_down_here("ARMED with the injector stepped", 3);
         run(300);
     endtask
 
@@ -723,7 +753,7 @@ module sequencer_tb;
                 int kind;
                 kind = below(100);
                 if (!peak) channel.comparator_delay = uniform(10.0, 100.0);
-                if (kind < 2) channel.add_pulse(uniform(1.0, 2.6), 30000.0);
+                if (kind < 4) channel.add_pulse(uniform(2.0, 2.6), 30000.0);
                 else          channel.add_pulse(uniform(0.4, 2.6), uniform(900.0, 1100.0));
                 until_pulse = below(4) == 0 ? 8 + below(60) : 20 + below(250);
                 case (below(20))
@@ -842,9 +872,10 @@ module sequencer_tb;
         case_test_late();
         case_test_twice();
         case_pileup_track();
-        case_pileup_read(70.0, 30.0);
-        case_pileup_read(25.0, 30.0);
-        case_pileup_read(25.0, 110.0);
+        case_pileup_read(130.0, 30.0);
+        case_pileup_read(90.0, 30.0);
+        case_pileup_read(90.0, 110.0);
+        case_short_pileup();
         case_timeout();
         case_read_done("read_done early, before valid", 6, 1'b1);
         case_read_done("read_done at once", 0, 1'b0);
