@@ -118,7 +118,8 @@ Minor findings
      - A pile-up in the 4 cycles after the comparator fell could open S1 while M1 still charged the hold.
      - minor
      - The quiet count restarts when the comparator rises again.
-     - sequencer RTL (TRACK state); the sequencer's own bench is not built yet and is on the pending list.
+     - sequencer testbench (``make logic``): a second comparator rise in the quiet count, and pile-ups in the
+       random phase; the cycle model compares every output each cycle.
    * - M8
      - The peak bench set neither the start voltage of the 5 pF nor when its switch closes.
      - minor
@@ -154,7 +155,8 @@ Second reading
      - serious
      - A request latched in ARMED after the injection cycle forces a refresh, and the injector steps 12 cycles
        after S5 reopens.
-     - channel bench, whose test request comes 1.8 us after re-arm; the sequencer's own bench is not built yet.
+     - channel bench, whose test request comes 1.8 us after re-arm, and the sequencer testbench (``make logic``),
+       which raises requests before and after the injection cycle and checks that each is served once.
 
 Runs of the landed channel
 --------------------------
@@ -236,3 +238,29 @@ enc, test and stability benches.
      - enc bench (charge gain, peaking, ENC and row ``csa_charge_loss``), test and stability benches, every
        corner; 16 and 32 segments compared in the design notes.
 
+Sequencer testbench
+-------------------
+
+This case was found by the sequencer's self-checking testbench, which runs the RTL in Icarus around a behavioural
+model of the channel (doc/sequencer.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - A pile-up starts charging the hold less than a cycle before S5 closes at READ entry. S5 cuts the charge, and
+       with a comparator delay of 41 ns (directed case) or 57 ns (random phase) the whole comparator pulse falls
+       between two clock edges, so the synchroniser never samples it. ``valid`` presented 1.084 V for a 1.0 V pulse
+       with a 2.38 V pile-up.
+     - serious
+     - Each comparator rise toggles a flip-flop clocked by the comparator, and READ takes a change of the
+       synchronised toggle in its first four cycles as a late rise, so the capture goes to RESET without
+       ``valid``.
+     - sequencer testbench, directed case ``pile-up whose comparator pulse falls between two clock edges``
+       (``signoff sim signoff/kispdh.toml logic --corner tt``, RTL).

@@ -326,3 +326,18 @@ first capture after wake. The other 31 samples ran, and so did all 32 in the ``m
 the ten-device level shifter, as well as the 16 samples that CI judges. The node is the one where the wake bench
 stopped before the CSA filter gates moved to vss (Wake at ss_cold stopped at the CSA bias node). The cause has not
 been traced yet, so the sample stays in the run as a miss and doc/mismatch.rst counts it as not run.
+
+Pile-up comparator pulse between two clock edges at READ entry
+--------------------------------------------------------------
+
+In its random phase the sequencer testbench (``make logic``, 2026-12-21, RTL in Icarus with the behavioural
+channel) saw ``valid`` present 2.540 V, 128 mV above the peak of the pulse being read and 1.21 V below that of the
+pulse piling up on it. The second pulse started charging the hold about 30 ns before READ entry, and S5 stopped it
+on the entry edge. With a comparator delay of 57 ns the comparator was high from 26 to 57 ns after that edge, so its
+whole pulse fell between two clock edges and the two-flop synchroniser never sampled it. The check on a late rise
+in the first READ cycles therefore did not fire, and ``valid`` presented a hold that was neither peak. The
+directed case that reproduces it presented 1.084 V for a 1.0 V pulse with a 2.38 V pile-up. Each rising edge of the
+comparator now toggles a flip-flop clocked by the comparator itself, and READ takes a change of the synchronised
+toggle in its first four cycles as a late rise, as it already did for a sampled high level. Captures with no
+comparator edge in those cycles are unchanged. Two comparator rises less than a clock period apart would toggle
+back and be lost, which the comparator's hysteresis makes unlikely.

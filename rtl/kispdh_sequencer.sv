@@ -75,6 +75,24 @@ module kispdh_sequencer #(
     assign test_rise = test_sync[1] & ~test_sync[2];
     assign done_rise = done_sync[1] & ~done_sync[2];
 
+    // COMPARATOR EDGE CATCHER
+    // A pile-up that starts charging the hold less than a cycle before S5 closes gives a comparator pulse that can
+    // end between two clock edges, so the synchroniser above never sees it. Each rising edge of the comparator
+    // toggles this flip-flop, and READ takes a change of the synchronised toggle as a late rise.
+    logic       peak_toggle;
+    logic [2:0] toggle_sync;
+    logic       peak_edge;
+
+    always_ff @(posedge peak or negedge arst_n)
+        if (!arst_n) peak_toggle <= 1'b0;
+        else         peak_toggle <= ~peak_toggle;
+
+    always_ff @(posedge clk or negedge arst_n)
+        if (!arst_n) toggle_sync <= '0;
+        else         toggle_sync <= {toggle_sync[1:0], peak_toggle};
+
+    assign peak_edge = toggle_sync[1] ^ toggle_sync[2];
+
     // READ TIMING
     // S2 opens and S5 closes on the edge that enters READ, S1 opens one cycle later and S3 one after that.
     // valid waits until every comparator rise from before S5 closed has come through the synchroniser.
@@ -84,7 +102,7 @@ module kispdh_sequencer #(
     // A pulse that piles up on the one being read charges the hold until S5 closes. Its comparator rise may
     // reach peak_high only after READ has begun, and such a capture is discarded.
     assign to_read   = state == TRACK && !peak_high && quiet == QUIET_CYCLES - 1;
-    assign late_rise = state == READ && peak_high && count <= READ_PRESENT;
+    assign late_rise = state == READ && (peak_high || peak_edge) && count <= READ_PRESENT;
 
     // STATE
     always_ff @(posedge clk or negedge arst_n)

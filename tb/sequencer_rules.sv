@@ -43,11 +43,12 @@ module sequencer_rules (
     localparam int OFF = 0, WAKE = 1, SETTLE = 2, ARMED = 3, REFRESH = 4, TRACK = 5, READ = 6, RESET = 7;
 
     logic [1:0] awake;
-    logic [2:0] comparator, request_in, done_in;
+    logic [2:0] comparator, request_in, done_in, toggled;
+    logic       flipped;
     int   quiet;
     logic request, injecting, timed;
 
-    logic high, rise, asked, done, leave, late;
+    logic high, rise, asked, done, leave, late, edge_seen;
 
     // coverage
     int rejected = 0, late_discards = 0, quiet_restarts = 0, forced_refreshes = 0, injections = 0;
@@ -104,6 +105,11 @@ module sequencer_rules (
         age  = 0;
     endtask
 
+    // A comparator pulse shorter than a cycle still counts as a late rise in READ, through its rising edge.
+    always @(posedge peak or negedge running)
+        if (!running) flipped = 0;
+        else          flipped = !flipped;
+
     // STATE
     always @(posedge clk or negedge running) begin
         if (!running) begin
@@ -117,6 +123,7 @@ module sequencer_rules (
             comparator = 0;
             request_in = 0;
             done_in    = 0;
+            toggled    = 0;
             {ready, valid, pd, csa_rst, bl, s1, s2, s3, s4, s5, s6} = 11'b00_111_11_00_11;
             timeout = 0;
             inj     = 0;
@@ -129,8 +136,9 @@ module sequencer_rules (
             rise  = comparator[1] & ~comparator[2];
             asked = request_in[1] & ~request_in[2];
             done  = done_in[1] & ~done_in[2];
+            edge_seen = toggled[1] ^ toggled[2];
             leave = mode == TRACK && !high && quiet == QUIET_LENGTH - 1;
-            late  = mode == READ && high && age <= PRESENT_AT;
+            late  = mode == READ && (high || edge_seen) && age <= PRESENT_AT;
 
             set           = switches();
             was_injecting = injecting;
@@ -194,6 +202,7 @@ module sequencer_rules (
             comparator = {comparator[1:0], peak};
             request_in = {request_in[1:0], test};
             done_in    = {done_in[1:0], read_done};
+            toggled    = {toggled[1:0], flipped};
         end
     end
 

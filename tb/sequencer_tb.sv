@@ -575,8 +575,8 @@ module sequencer_tb;
         #(first_step - 8.0 - $realtime);
         pulse(1.9);
         #(entry - $realtime + 300.0);
-        $display("  comparator high from %.1f to %.1f ns after READ entry", channel.last_rise - entry,
-                 channel.last_fall - entry);
+        $display("  comparator delay %.1f ns, comparator high from %.1f to %.1f ns after READ entry",
+                 channel.comparator_delay, channel.last_rise - entry, channel.last_fall - entry);
         `CHECK(channel.last_rise > entry && channel.last_fall < entry + 2 * HALF_PERIOD, "case setup",
                "the comparator pulse is not between the entry edge and the next one");
         finish_capture();
@@ -605,15 +605,16 @@ module sequencer_tb;
         `CHECK(timeouts == 1, "time-out", $sformatf("%0d time-outs", timeouts));
     endtask
 
-    task automatic case_read_done(input string name, input int answer, input logic early);
+    // early: -1 none, otherwise a read_done pulse this many cycles after READ entry, before valid
+    task automatic case_read_done(input string name, input int answer, input int early);
         int took;
         start_case(name);
         answer_after = answer;
         pulse(1.3);
         run_until(300, 5, 1'b0, took);
         `CHECK(took > 0, "READ", "READ not entered");
-        if (early) begin
-            // a read_done pulse in the first READ cycle, before valid
+        if (early >= 0) begin
+            repeat (early) @(posedge clk);
             #20;
             read_done = 1;
             #(2 * HALF_PERIOD);
@@ -621,6 +622,11 @@ module sequencer_tb;
         end
         run_until(10, 11, 1'b1, took);
         `CHECK(took > 0, "READ", "no valid");
+        if (early >= 0) begin
+            int high;
+            for (high = 1; high < 100 && valid; high++) begin @(posedge clk); #3; end
+            $display("  valid high for %0d cycles", high - 1);
+        end
         if (answer < 0) begin
             run(3000);
             `CHECK(valid && s4 && s3, "READ", "valid fell without read_done");
@@ -877,10 +883,11 @@ module sequencer_tb;
         case_pileup_read(90.0, 110.0);
         case_short_pileup();
         case_timeout();
-        case_read_done("read_done early, before valid", 6, 1'b1);
-        case_read_done("read_done at once", 0, 1'b0);
-        case_read_done("read_done late, 5000 cycles", 5000, 1'b0);
-        case_read_done("read_done never, then given", -1, 1'b0);
+        case_read_done("read_done pulse in the first READ cycle, ignored", 6, 0);
+        case_read_done("read_done pulse in the second READ cycle, before valid", 6, 1);
+        case_read_done("read_done at once", 0, -1);
+        case_read_done("read_done late, 5000 cycles", 5000, -1);
+        case_read_done("read_done never, then given", -1, -1);
         case_enable_everywhere();
         case_reset_orders();
         random_phase();
