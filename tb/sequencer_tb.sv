@@ -450,11 +450,12 @@ module sequencer_tb;
         expect_counts(want_presented, want_discarded, 0);
     endtask
 
-    task automatic case_before_refresh(input int lead);
+    task automatic case_before_refresh(input int lead, input int want_presented, input int want_discarded);
         start_case($sformatf("pulse %0d cycles before a refresh", lead));
         wait_armed(1023 - lead, 1100);
         pulse(1.2);
         finish_capture();
+        expect_counts(want_presented, want_discarded, 0);
     endtask
 
     task automatic case_settle_pulse();
@@ -762,6 +763,8 @@ module sequencer_tb;
                 if (kind < 4) channel.add_pulse(uniform(2.0, 2.6), 30000.0);
                 else          channel.add_pulse(uniform(0.4, 2.6), uniform(900.0, 1100.0));
                 until_pulse = below(4) == 0 ? 8 + below(60) : 20 + below(250);
+                // a slow pulse gets a quiet spell, or the next pulse would end its TRACK before the time-out
+                if (kind < 4) until_pulse = 300 + below(100);
                 case (below(20))
                     0:       answer_after = -1;
                     1, 2:    answer_after = 400 + below(2600);
@@ -871,8 +874,8 @@ module sequencer_tb;
         case_after_refresh(6, 0, 1);
         case_after_refresh(7, 1, 0);
         case_after_refresh(12, 1, 0);
-        case_before_refresh(1);
-        case_before_refresh(4);
+        case_before_refresh(1, 0, 1);
+        case_before_refresh(4, 1, 0);
         case_settle_pulse();
         case_test_early();
         case_test_late();
