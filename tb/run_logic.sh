@@ -1,5 +1,4 @@
 #!/bin/sh
-# Compiles and runs the sequencer testbench and reset test in Icarus, and prints their figures.
 set -u
 cd "$(dirname "$0")/.."
 mkdir -p build/tb

@@ -811,7 +811,6 @@ module sequencer_tb;
     endtask
 
     // COVERAGE OF THE STATE TABLE
-    int entries [8];
     int previous_mode = 0;
     int transitions [8][8];
 
@@ -819,7 +818,6 @@ module sequencer_tb;
         #1;
         if (mode_m != previous_mode) begin
             transitions[previous_mode][mode_m]++;
-            entries[mode_m]++;
         end
         previous_mode = mode_m;
     end
@@ -854,10 +852,8 @@ module sequencer_tb;
     // SEQUENCE
     initial begin
         $timeformat(-9, 1, " ns", 0);
-        for (int from = 0; from < 8; from++) begin
-            entries[from] = 0;
+        for (int from = 0; from < 8; from++)
             for (int to = 0; to < 8; to++) transitions[from][to] = 0;
-        end
         #1;
         rst_n  = 0;
         enable = 0;
