@@ -838,7 +838,8 @@ module sequencer_tb;
                     line = {line, $sformatf("  %s->%s: %0d", mode_name(from), mode_name(to), transitions[from][to])};
             if (line != "") $display("%s", line);
         end
-        $display("rises discarded in the first ARMED cycles %0d, late rises discarded in READ %0d, quiet count restarts %0d, forced refreshes %0d, injections %0d",
+        $display({"rises discarded in the first ARMED cycles %0d, late rises discarded in READ %0d, ",
+                  "quiet count restarts %0d, forced refreshes %0d, injections %0d"},
                  rules.rejected, rules.late_discards, rules.quiet_restarts, rules.forced_refreshes, rules.injections);
     endtask
 
