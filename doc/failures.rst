@@ -339,5 +339,6 @@ in the first READ cycles therefore did not fire, and ``valid`` presented a hold 
 directed case that reproduces it presented 1.084 V for a 1.0 V pulse with a 2.38 V pile-up. Each rising edge of the
 comparator now toggles a flip-flop clocked by the comparator itself, and READ takes a change of the synchronised
 toggle in its first four cycles as a late rise, as it already did for a sampled high level. Captures with no
-comparator edge in those cycles are unchanged. Two comparator rises less than a clock period apart would toggle
+comparator edge in those cycles are unchanged: the sequence and channel benches at tt (``signoff sim``, schematic
+cells with the core extracted) gave the same figures and byte-identical waveforms with either sequencer. Two comparator rises less than a clock period apart would toggle
 back and be lost, which the comparator's hysteresis makes unlikely.

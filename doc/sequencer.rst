@@ -292,4 +292,5 @@ the core extracted, and again with the sequencer as it was before the edge catch
      - ``wrong_captures`` 0, ``held_after_wake`` 1, 229 s of CPU; the same figures and a byte-identical
        ``waves.dat`` with the earlier sequencer
    * - ``signoff sim signoff/kispdh.toml channel --corner tt``
-     - 3 good events, no spurious capture, ``baseline_step_mv`` 0.284, 298 s of CPU
+     - 3 good events, no spurious capture, ``baseline_step_mv`` 0.284, 298 s of CPU; the same figures and a
+       byte-identical ``waves.dat`` with the earlier sequencer
