@@ -226,6 +226,18 @@ and the follower loop makes before the shaper input breaks. In a scratch copy of
 applied, ``signoff sim signoff/kispdh.toml logic --corner tt`` gave ``failures = 282`` (2026-12-21), from the state
 table and the break-before-make check at every READ entry. The clean copy gives 0.
 
+Ten more slips were tried in scratch copies outside CI (2026-12-21, random phase cut to 20 000 iterations), and
+each gave failures:
+
+- the quiet count counting while the comparator is high, so that no rise restarts it;
+- a rejection window of 2 cycles instead of 8;
+- ``valid`` after 2 READ cycles instead of 3, and no late-rise discard at all;
+- the comparator edge catcher left out of the late-rise check (the held-value check fires);
+- S6 left open in a refresh, and S6 closed only in a refresh, so that it opens with S5 at arming;
+- the injector returned at RESET entry, before the front-end resets close;
+- S2 closed in the first RESET cycle, on the edge that opens S3;
+- one synchroniser stage on the comparator instead of two.
+
 Results
 -------
 
