@@ -337,3 +337,19 @@ the clock tree, the hold repair saw 58 endpoints short by up to 0.82 ns (registe
 failed in the clock tree stage. Jitter does not act between a launch and a capture on the same edge, so the
 uncertainty is now set for setup only. The repair then adds four delay cells, on the ``test`` and ``read_done``
 inputs, and the routed hold slack is 0.116 ns at the fast corner (Sequencer layout flow, Results).
+
+Pile-up comparator pulse between two clock edges at READ entry
+--------------------------------------------------------------
+
+In its random phase the sequencer testbench (``make logic``, 2026-12-21, RTL in Icarus with the behavioural
+channel) saw ``valid`` present 2.540 V, 128 mV above the peak of the pulse being read and 1.21 V below that of the
+pulse piling up on it. The second pulse started charging the hold about 30 ns before READ entry, and S5 stopped it
+on the entry edge. With a comparator delay of 57 ns the comparator was high from 26 to 57 ns after that edge, so its
+whole pulse fell between two clock edges and the two-flop synchroniser never sampled it. The check on a late rise
+in the first READ cycles therefore did not fire, and ``valid`` presented a hold that was neither peak. The
+directed case that reproduces it presented 1.084 V for a 1.0 V pulse with a 2.38 V pile-up. Each rising edge of the
+comparator now toggles a flip-flop clocked by the comparator itself, and READ takes a change of the synchronised
+toggle in its first four cycles as a late rise, as it already did for a sampled high level. Captures with no
+comparator edge in those cycles are unchanged: the sequence and channel benches at tt (``signoff sim``, schematic
+cells with the core extracted) gave the same figures and byte-identical waveforms with either sequencer. Two comparator rises less than a clock period apart would toggle
+back and be lost, which the comparator's hysteresis makes unlikely.
