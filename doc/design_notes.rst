@@ -579,9 +579,26 @@ The peak-detect core's schematic is drawn by hand and wired, with its devices gr
 detector). Its netlist was compared line by line with the netlist of the label-only sheet it replaced, after the
 estimated inner wire loads had been taken out of that sheet, and no device, size, net or port differs.
 
-The other leaf-cell schematics are still grids of devices joined only by net labels. They were written as xschem
-text, partly by small drafting scripts that are not kept, and every netlist was compared device by device with the
-intended device list when the cells were drafted. They are to be redrawn in the same way as the core.
+The injector, both level shifters, the peak comparator and the shaper are redrawn the same way, wired and grouped
+by function. Each netlist was compared with the one of its label-only sheet: the port order, every instance name,
+model, size and the net on every terminal are unchanged, and only the order of the device lines differs. Their
+estimated wire loads stay in the schematics, because these cells are not drawn.
+
+- Injector: M1 and M2 form a transmission gate from ``vtest`` to the bottom plate ``bp``, with M3 holding ``bp`` at
+  vss while idle. Cinj runs from ``bp`` to ``in``.
+- Level-down shifter: two inverters on vddd, from ``in`` through M1/M2 to ``mid`` and through M3/M4 to ``out``.
+- Level-up shifter: the input inverter on vddd (M1, M2) makes ``in_b``. The pull-downs M3 and M4 sit under the
+  cross-coupled pair M5/M6, and two inverter chains drive ``out`` (M7 to M10) and ``out_b`` (M11 to M14).
+- Peak comparator: the M1 replica MR on ``vg`` feeds the diode MD, and MM mirrors it into the cascode MMC to node
+  ``c``, where the 50 nA reference MREF and the hysteresis device MHS (switched by ``out``) face it. The inverters
+  MI1 to MI3 drive ``out``, and each power-down device is drawn at the node it holds.
+- Shaper: R1 with its bypass gate, then C1 to ``vm``; the common-centroid halves of the PMOS pair under the tail M5
+  with the mirror load below; the second stage with the Miller network from ``n1`` to ``out``; C2 and the discharge
+  gate between ``vm`` and ``out``, with R2 above them as its 16 segments.
+
+The bias cell and the CSA are still grids of devices joined only by net labels. They were written as xschem text,
+partly by small drafting scripts that are not kept, and every netlist was compared device by device with the
+intended device list when the cells were drafted. They are to be redrawn in the same way.
 
 Simulation cost
 ---------------

@@ -47,7 +47,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 680 -340 0 0 {name=MM l=0.5u w=12u ng=1 m=1 model
 C {lab_pin.sym} 700 -280 0 0 {name=l34 lab=vss}
 N 700 -340 700 -310 {lab=vss}
 N 700 -310 700 -280 {lab=vss}
-T {x20, fast edges at c} 710 -300 0 0 0.15 0.15 {}
+T {x24, fast edges at c} 710 -300 0 0 0.15 0.15 {}
 N 700 -430 700 -400 {lab=cm}
 N 700 -400 700 -370 {lab=cm}
 C {lab_pin.sym} 700 -400 0 0 {name=l33 lab=cm}
