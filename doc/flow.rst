@@ -89,6 +89,8 @@ both ends (``set_timing_derate -early 0.95 -late 1.05``).
    * - ``peak``
      - 25 ns, no hold
      - the comparator has no clock. Its first register is a synchroniser stage, so the delay only bounds the route.
+       ``peak`` also clocks the toggle of the sequencer's comparator edge catcher, so it carries a clock of one
+       16 MHz period of its own, asynchronous to ``clk``; the toggle enters ``clk`` through two flip-flops.
    * - ``ready``, ``valid``, ``timeout``
      - 25 / 0 ns
      - sampled by the microcontroller on the next edge, with the same 40% for its route and setup
@@ -101,7 +103,7 @@ Inputs are driven by ``sg13g2_buf_4`` and every output carries 20 fF.
 Results
 -------
 
-From ``signoff sim signoff/kispdh.toml flow --corner tt`` (2026-12-21), on the routed layout with the flow's own
+From ``flow/run.sh``, the flow bench's command, on the sequencer with its comparator edge catcher (2026-12-21), on the routed layout with the flow's own
 extraction (OpenRCX with the platform's rules). Each corner is timed in an openroad session of its own with one
 Liberty loaded and the constraints above.
 
@@ -112,16 +114,16 @@ Liberty loaded and the constraints above.
      - Value
      - Corner
    * - worst setup slack (``setup_slack_ns``)
-     - 35.817 ns
+     - 35.736 ns
      - slow, 1.08 V, 125 C
    * - worst hold slack (``hold_slack_ns``)
-     - 0.116 ns
+     - 0.117 ns
      - fast, 1.32 V, -40 C
    * - worst setup slack
-     - 36.506 ns
+     - 36.469 ns
      - fast
    * - worst hold slack
-     - 0.276 ns
+     - 0.277 ns
      - slow
    * - violations after detailed routing (``route_violations``)
      - 0
@@ -130,22 +132,23 @@ Liberty loaded and the constraints above.
      - 0
      - no corner
    * - logic power at 16 MHz (``logic_power_uw``)
-     - 59.3 uW
+     - 66.4 uW
      - typical, 1.2 V, 25 C
    * - logic power at 16 MHz
-     - 47.3 uW / 73.2 uW
+     - 52.9 uW / 82.1 uW
      - slow / fast
    * - cells (without fill)
-     - 258
+     - 278
      - no corner
    * - cell area
-     - 4257 um2
+     - 4552 um2
      - no corner
    * - die area
      - 18590 um2
      - no corner
 
-The worst setup path is the recovery check from ``enable``, and the worst data path is an input to its
+The path figures in this paragraph and the CPU times below come from the runs before the edge catcher was
+added (258 cells). The worst setup path is the recovery check from ``enable``, and the worst data path is an input to its
 synchroniser. Both start 25 ns into the cycle. Between registers the longest path is 2.6 ns, with 59.6 ns of slack
 at the slow corner. The clock tree has 9 buffers, and its latency is 0.38 to 0.43 ns at the slow corner (these
 figures come from a separate openroad session on the same database). The worst hold path at the fast corner runs
@@ -153,10 +156,10 @@ between the first two stages of the ``peak`` synchroniser. The hold repair adds 
 all on the ``test`` and ``read_done`` inputs, whose minimum input delay is 0.
 
 The power figure has no vectors. Every input toggles once in ten cycles, and the registers pass that on. The clock
-tree and the registers' clock pins make most of it: at the typical corner the same estimate gives 49.3 uW with
-every input held still and 70.8 uW with every input toggling every other cycle (a separate openroad session on
-the same database). The fast corner's 73 uW stays far below the 0.3 mW that the channel's judged power leaves for
-the logic.
+tree and the registers' clock pins make most of it: before the edge catcher was added, the same estimate at the
+typical corner gave 49.3 uW with every input held still and 70.8 uW with every input toggling every other cycle
+(separate openroad sessions on that database, against 59.3 uW for the default activity). The fast corner's 82 uW
+stays far below the 0.3 mW that the channel's judged power leaves for the logic.
 
 Two runs of the bench took 195 and 209 s of user and about 30 s of system CPU time (188 and 197 s wall), with
 ``NUM_CORES = 2`` on this machine while other jobs used about half of its eight cores. Detailed routing is 70 to

@@ -5,9 +5,15 @@ current_design kispdh_sequencer
 set clk_period 62.5
 create_clock -name clk -period $clk_period [get_ports clk]
 
+# The comparator output also clocks the toggle of the sequencer's edge catcher. One rise a 16 MHz cycle bounds
+# the toggle's own loop; the toggle reaches clk only through its two-flop synchroniser, whose first stage may go
+# metastable, so that crossing is bounded by one period of data path and no clock relation.
+create_clock -name peak -period $clk_period [get_ports peak]
+set_clock_groups -asynchronous -group [get_clocks clk] -group [get_clocks peak]
+
 # The microcontroller's oscillator may shorten one cycle by its jitter. Hold is launched and captured on one
 # edge, so it gets none.
-set_clock_uncertainty -setup 0.5 [get_clocks clk]
+set_clock_uncertainty -setup 0.5 [get_clocks {clk peak}]
 
 # Cell and wire delays may be 5% off the Liberty and extraction at either end.
 set_timing_derate -early 0.95

@@ -18,7 +18,7 @@ FIGURE = re.compile(r"^\s*(\w+) = (\S+)\s*$")
 # figures printed by benches that no row judges, kept for the datasheet
 EXTRA_FIGURES = {
     "model": ["gain_mv_per_fc", "peaking_us", "write_pole_mhz", "droop_v_per_ms_low", "droop_v_per_ms_high"],
-    "flow": ["logic_power_uw", "cell_count", "core_area_um2"],
+    "flow": ["logic_power_uw", "logic_power_slow_uw", "logic_power_fast_uw", "cell_count", "cell_area_um2", "die_area_um2"],
     "enc": ["charge_gain_mv_per_fc", "peaking_us"],
 }
 
