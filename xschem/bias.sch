@@ -16,7 +16,7 @@ C {opin.sym} 2180 240 0 0 {name=p8 lab=ib_pdh}
 C {opin.sym} 2540 240 0 0 {name=p9 lab=ib_comp}
 C {opin.sym} 2980 400 0 0 {name=p10 lab=vbase}
 C {opin.sym} 3700 400 0 0 {name=p11 lab=vbl}
-T {Bias: ibias mirrored 1:2 into a cascoded PMOS reference, 5 uA legs to each block, VBASE and VBL from rppd strings} -420 -560 0 0 0.4 0.4 {}
+T {Bias: ibias (10 uA) mirrored at half into a cascoded PMOS reference, cascoded legs to each block, VBASE and VBL from rppd strings} -420 -560 0 0 0.4 0.4 {}
 T {Junction areas: as and ad are left at 0, so the kit subcircuits compute them from w and ng.} -420 -510 0 0 0.3 0.3 {}
 
 T {IBIAS INPUT MIRROR} -120 0 0 0 0.4 0.4 {}

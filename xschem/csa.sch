@@ -13,7 +13,7 @@ C {ipin.sym} -400 -620 0 0 {lab=rst}
 C {ipin.sym} -400 -580 0 0 {lab=rst_b}
 C {ipin.sym} -400 -540 0 0 {lab=pd}
 C {ipin.sym} -400 -500 0 0 {lab=pd_b}
-C {ipin.sym} -300 1000 0 1 {lab=ibias}
+C {ipin.sym} -300 1000 0 0 {lab=ibias}
 T {CSA: folded cascode, PMOS input, Cf = 2 x 100 fF cap_cmim, PMOS feedback resistor} -440 -1060 0 0 0.4 0.4 {}
 T {Junction areas: as/ad left at 0, so the kit subcircuits compute them from w and ng} -440 -1010 0 0 0.3 0.3 {}
 T {Every internal net carries a 5 fF cparasitic wire load} -440 -975 0 0 0.3 0.3 {}
@@ -25,8 +25,8 @@ T {Rf: 12 x 0.15u/100u, 0.57-0.74 GOhm, carries 100 pA unsaturated} 300 -720 0 0
 
 N 0 0 200 0 {lab=in}
 N 200 0 380 0 {lab=in}
-N 200 0 200 -400 {lab=in}
-N 200 -400 200 -540 {lab=in}
+N 200 0 200 -340 {lab=in}
+N 200 -340 200 -540 {lab=in}
 N 200 -540 270 -540 {lab=in}
 
 N 240 -640 300 -640 {lab=vrf}
@@ -103,122 +103,133 @@ N 2060 -580 2060 -640 {lab=vrf}
 C {lab_pin.sym} 2060 -540 1 0 {lab=vdd}
 N 2090 -540 2200 -540 {lab=out}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 360 -460 2 1 {name=M19 l=0.4u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 380 -540 380 -490 {lab=rf1}
-C {lab_pin.sym} 380 -490 0 1 {lab=rf1}
-C {lab_pin.sym} 340 -460 0 0 {lab=rst_b}
-C {lab_pin.sym} 380 -460 0 1 {lab=vdd}
-N 380 -430 380 -400 {lab=in}
-T {stack preset} 290 -470 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 -460 2 1 {name=M20 l=0.4u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 540 -540 540 -490 {lab=rf2}
-C {lab_pin.sym} 540 -490 0 1 {lab=rf2}
-C {lab_pin.sym} 500 -460 0 0 {lab=rst_b}
-C {lab_pin.sym} 540 -460 0 1 {lab=vdd}
-N 540 -430 540 -400 {lab=in}
-C {sg13g2_pr/sg13_hv_pmos.sym} 680 -460 2 1 {name=M21 l=0.4u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 700 -540 700 -490 {lab=rf3}
-C {lab_pin.sym} 700 -490 0 1 {lab=rf3}
-C {lab_pin.sym} 660 -460 0 0 {lab=rst_b}
-C {lab_pin.sym} 700 -460 0 1 {lab=vdd}
-N 700 -430 700 -400 {lab=in}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 -460 2 1 {name=M22 l=0.4u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 860 -540 860 -490 {lab=rf4}
-C {lab_pin.sym} 860 -490 0 1 {lab=rf4}
-C {lab_pin.sym} 820 -460 0 0 {lab=rst_b}
-C {lab_pin.sym} 860 -460 0 1 {lab=vdd}
-N 860 -430 860 -400 {lab=in}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -460 2 1 {name=M23 l=0.4u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 1020 -540 1020 -490 {lab=rf5}
-C {lab_pin.sym} 1020 -490 0 1 {lab=rf5}
-C {lab_pin.sym} 980 -460 0 0 {lab=rst_b}
-C {lab_pin.sym} 1020 -460 0 1 {lab=vdd}
-N 1020 -430 1020 -400 {lab=in}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1160 -460 2 1 {name=M24 l=0.4u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 1180 -540 1180 -490 {lab=rf6}
-C {lab_pin.sym} 1180 -490 0 1 {lab=rf6}
-C {lab_pin.sym} 1140 -460 0 0 {lab=rst_b}
-C {lab_pin.sym} 1180 -460 0 1 {lab=vdd}
-N 1180 -430 1180 -400 {lab=in}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1320 -460 2 1 {name=M25 l=0.4u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 1340 -540 1340 -490 {lab=rf7}
-C {lab_pin.sym} 1340 -490 0 1 {lab=rf7}
-C {lab_pin.sym} 1300 -460 0 0 {lab=rst_b}
-C {lab_pin.sym} 1340 -460 0 1 {lab=vdd}
-N 1340 -430 1340 -400 {lab=in}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1480 -460 2 1 {name=M26 l=0.4u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 1500 -540 1500 -490 {lab=rf8}
-C {lab_pin.sym} 1500 -490 0 1 {lab=rf8}
-C {lab_pin.sym} 1460 -460 0 0 {lab=rst_b}
-C {lab_pin.sym} 1500 -460 0 1 {lab=vdd}
-N 1500 -430 1500 -400 {lab=in}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1640 -460 2 1 {name=M27 l=0.4u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 1660 -540 1660 -490 {lab=rf9}
-C {lab_pin.sym} 1660 -490 0 1 {lab=rf9}
-C {lab_pin.sym} 1620 -460 0 0 {lab=rst_b}
-C {lab_pin.sym} 1660 -460 0 1 {lab=vdd}
-N 1660 -430 1660 -400 {lab=in}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -460 2 1 {name=M28 l=0.4u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 1820 -540 1820 -490 {lab=rf10}
-C {lab_pin.sym} 1820 -490 0 1 {lab=rf10}
-C {lab_pin.sym} 1780 -460 0 0 {lab=rst_b}
-C {lab_pin.sym} 1820 -460 0 1 {lab=vdd}
-N 1820 -430 1820 -400 {lab=in}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1960 -460 2 1 {name=M29 l=0.4u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 1980 -540 1980 -490 {lab=rf11}
-C {lab_pin.sym} 1980 -490 0 1 {lab=rf11}
-C {lab_pin.sym} 1940 -460 0 0 {lab=rst_b}
-C {lab_pin.sym} 1980 -460 0 1 {lab=vdd}
-N 1980 -430 1980 -400 {lab=in}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 -400 2 1 {name=M19 l=0.4u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 380 -540 380 -480 {lab=rf1}
+N 380 -480 380 -430 {lab=rf1}
+C {lab_pin.sym} 380 -480 0 1 {lab=rf1}
+C {lab_pin.sym} 340 -400 0 0 {lab=rst_b}
+C {lab_pin.sym} 380 -400 0 1 {lab=vdd}
+N 380 -370 380 -340 {lab=in}
+T {stack preset} 290 -450 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 -400 2 1 {name=M20 l=0.4u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 540 -540 540 -480 {lab=rf2}
+N 540 -480 540 -430 {lab=rf2}
+C {lab_pin.sym} 540 -480 0 1 {lab=rf2}
+C {lab_pin.sym} 500 -400 0 0 {lab=rst_b}
+C {lab_pin.sym} 540 -400 0 1 {lab=vdd}
+N 540 -370 540 -340 {lab=in}
+C {sg13g2_pr/sg13_hv_pmos.sym} 680 -400 2 1 {name=M21 l=0.4u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 700 -540 700 -480 {lab=rf3}
+N 700 -480 700 -430 {lab=rf3}
+C {lab_pin.sym} 700 -480 0 1 {lab=rf3}
+C {lab_pin.sym} 660 -400 0 0 {lab=rst_b}
+C {lab_pin.sym} 700 -400 0 1 {lab=vdd}
+N 700 -370 700 -340 {lab=in}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 -400 2 1 {name=M22 l=0.4u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 860 -540 860 -480 {lab=rf4}
+N 860 -480 860 -430 {lab=rf4}
+C {lab_pin.sym} 860 -480 0 1 {lab=rf4}
+C {lab_pin.sym} 820 -400 0 0 {lab=rst_b}
+C {lab_pin.sym} 860 -400 0 1 {lab=vdd}
+N 860 -370 860 -340 {lab=in}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -400 2 1 {name=M23 l=0.4u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1020 -540 1020 -480 {lab=rf5}
+N 1020 -480 1020 -430 {lab=rf5}
+C {lab_pin.sym} 1020 -480 0 1 {lab=rf5}
+C {lab_pin.sym} 980 -400 0 0 {lab=rst_b}
+C {lab_pin.sym} 1020 -400 0 1 {lab=vdd}
+N 1020 -370 1020 -340 {lab=in}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1160 -400 2 1 {name=M24 l=0.4u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1180 -540 1180 -480 {lab=rf6}
+N 1180 -480 1180 -430 {lab=rf6}
+C {lab_pin.sym} 1180 -480 0 1 {lab=rf6}
+C {lab_pin.sym} 1140 -400 0 0 {lab=rst_b}
+C {lab_pin.sym} 1180 -400 0 1 {lab=vdd}
+N 1180 -370 1180 -340 {lab=in}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1320 -400 2 1 {name=M25 l=0.4u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1340 -540 1340 -480 {lab=rf7}
+N 1340 -480 1340 -430 {lab=rf7}
+C {lab_pin.sym} 1340 -480 0 1 {lab=rf7}
+C {lab_pin.sym} 1300 -400 0 0 {lab=rst_b}
+C {lab_pin.sym} 1340 -400 0 1 {lab=vdd}
+N 1340 -370 1340 -340 {lab=in}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1480 -400 2 1 {name=M26 l=0.4u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1500 -540 1500 -480 {lab=rf8}
+N 1500 -480 1500 -430 {lab=rf8}
+C {lab_pin.sym} 1500 -480 0 1 {lab=rf8}
+C {lab_pin.sym} 1460 -400 0 0 {lab=rst_b}
+C {lab_pin.sym} 1500 -400 0 1 {lab=vdd}
+N 1500 -370 1500 -340 {lab=in}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1640 -400 2 1 {name=M27 l=0.4u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1660 -540 1660 -480 {lab=rf9}
+N 1660 -480 1660 -430 {lab=rf9}
+C {lab_pin.sym} 1660 -480 0 1 {lab=rf9}
+C {lab_pin.sym} 1620 -400 0 0 {lab=rst_b}
+C {lab_pin.sym} 1660 -400 0 1 {lab=vdd}
+N 1660 -370 1660 -340 {lab=in}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -400 2 1 {name=M28 l=0.4u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1820 -540 1820 -480 {lab=rf10}
+N 1820 -480 1820 -430 {lab=rf10}
+C {lab_pin.sym} 1820 -480 0 1 {lab=rf10}
+C {lab_pin.sym} 1780 -400 0 0 {lab=rst_b}
+C {lab_pin.sym} 1820 -400 0 1 {lab=vdd}
+N 1820 -370 1820 -340 {lab=in}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1960 -400 2 1 {name=M29 l=0.4u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1980 -540 1980 -480 {lab=rf11}
+N 1980 -480 1980 -430 {lab=rf11}
+C {lab_pin.sym} 1980 -480 0 1 {lab=rf11}
+C {lab_pin.sym} 1940 -400 0 0 {lab=rst_b}
+C {lab_pin.sym} 1980 -400 0 1 {lab=vdd}
+N 1980 -370 1980 -340 {lab=in}
 
-N 200 -400 380 -400 {lab=in}
-N 380 -400 460 -400 {lab=in}
-N 460 -400 540 -400 {lab=in}
-N 540 -400 620 -400 {lab=in}
-N 620 -400 700 -400 {lab=in}
-N 700 -400 780 -400 {lab=in}
-N 780 -400 860 -400 {lab=in}
-N 860 -400 960 -400 {lab=in}
-N 960 -400 1020 -400 {lab=in}
-N 1020 -400 1180 -400 {lab=in}
-N 1180 -400 1340 -400 {lab=in}
-N 1340 -400 1500 -400 {lab=in}
-N 1500 -400 1660 -400 {lab=in}
-N 1660 -400 1820 -400 {lab=in}
-N 1820 -400 1980 -400 {lab=in}
+N 200 -340 320 -340 {lab=in}
+N 320 -340 380 -340 {lab=in}
+N 380 -340 500 -340 {lab=in}
+N 500 -340 540 -340 {lab=in}
+N 540 -340 700 -340 {lab=in}
+N 700 -340 860 -340 {lab=in}
+N 860 -340 1000 -340 {lab=in}
+N 1000 -340 1020 -340 {lab=in}
+N 1020 -340 1180 -340 {lab=in}
+N 1180 -340 1340 -340 {lab=in}
+N 1340 -340 1500 -340 {lab=in}
+N 1500 -340 1540 -340 {lab=in}
+N 1540 -340 1660 -340 {lab=in}
+N 1660 -340 1820 -340 {lab=in}
+N 1820 -340 1980 -340 {lab=in}
 
-C {sg13g2_pr/cap_cmim.sym} 460 -330 0 0 {name=C1 model=cap_cmim w=8.11u l=8.11u m=1 spiceprefix=X}
-N 460 -360 460 -400 {lab=in}
-N 460 -300 460 -260 {lab=out}
-T {Cf unit 100 fF,
-same unit as Cinj} 440 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 620 -330 0 0 {name=C2 model=cap_cmim w=8.11u l=8.11u m=1 spiceprefix=X}
-N 620 -360 620 -400 {lab=in}
-N 620 -300 620 -260 {lab=out}
-
-C {sg13g2_pr/sg13_hv_pmos.sym} 760 -330 0 0 {name=M18 l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 780 -360 780 -400 {lab=in}
-N 780 -300 780 -260 {lab=out}
-C {lab_pin.sym} 740 -330 0 0 {lab=rst_b}
-C {lab_pin.sym} 780 -330 0 1 {lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -270 0 0 {name=M18 l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 320 -300 320 -340 {lab=in}
+N 320 -240 320 -200 {lab=out}
+C {lab_pin.sym} 280 -270 0 0 {lab=rst_b}
+C {lab_pin.sym} 320 -270 0 1 {lab=vdd}
 T {reset switch, small:
-little charge on in} 740 -230 0 0 0.2 0.2 {}
+little charge on in} 280 -170 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 940 -330 2 1 {name=M30 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 960 -360 960 -400 {lab=in}
-N 960 -300 960 -260 {lab=out}
-C {lab_pin.sym} 920 -330 0 0 {lab=rst}
-C {lab_pin.sym} 960 -330 0 1 {lab=vss}
-T {reset, NMOS half} 940 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 -270 2 1 {name=M30 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 500 -300 500 -340 {lab=in}
+N 500 -240 500 -200 {lab=out}
+C {lab_pin.sym} 460 -270 0 0 {lab=rst}
+C {lab_pin.sym} 500 -270 0 1 {lab=vss}
+T {reset, NMOS half} 480 -170 0 0 0.2 0.2 {}
 
-N 460 -260 620 -260 {lab=out}
-N 620 -260 780 -260 {lab=out}
-N 780 -260 960 -260 {lab=out}
-N 960 -260 2200 -260 {lab=out}
-N 2200 -540 2200 -260 {lab=out}
-N 2200 -260 2200 220 {lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1000 -270 0 0 {name=C1 model=cap_cmim w=8.11u l=8.11u m=1 spiceprefix=X}
+N 1000 -300 1000 -340 {lab=in}
+N 1000 -240 1000 -200 {lab=out}
+T {Cf unit 100 fF,
+same unit as Cinj} 980 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1540 -270 0 0 {name=C2 model=cap_cmim w=8.11u l=8.11u m=1 spiceprefix=X}
+N 1540 -300 1540 -340 {lab=in}
+N 1540 -240 1540 -200 {lab=out}
 
-T {FOLDED CASCODE} 240 -140 0 0 0.4 0.4 {}
+N 320 -200 500 -200 {lab=out}
+N 500 -200 1000 -200 {lab=out}
+N 1000 -200 1540 -200 {lab=out}
+N 1540 -200 2200 -200 {lab=out}
+N 2200 -540 2200 -200 {lab=out}
+N 2200 -200 2200 220 {lab=out}
+
+T {FOLDED CASCODE} 1130 -110 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=M1 l=0.4u w=1500u ng=150 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 420 0 420 -30 {lab=vdd}
 C {lab_pin.sym} 420 -30 0 1 {lab=vdd}
@@ -362,7 +373,7 @@ C {lab_pin.sym} 800 900 0 1 {lab=vcn}
 C {lab_pin.sym} 760 960 0 0 {lab=pd}
 N 800 960 800 990 {lab=vss}
 C {lab_pin.sym} 800 990 0 1 {lab=vss}
-T {power-down clamp} 830 940 0 0 0.2 0.2 {}
+T {power-down clamp} 840 850 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 800 0 0 {name=M38 l=3u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1020 800 1020 770 {lab=vdd}
@@ -422,88 +433,95 @@ N -20 1180 280 1180 {lab=ibias}
 N 280 1180 980 1180 {lab=ibias}
 N 980 1180 1380 1180 {lab=ibias}
 
-T {SINK GATE FILTER} 100 1300 0 0 0.4 0.4 {}
-T {The sink mirrors the ibias diode 26 times, so its gate is filtered below the shaper band.} 100 1340 0 0 0.3 0.3 {}
-T {rst bypasses the filter, which is then settled before the reset opens.} 100 1370 0 0 0.3 0.3 {}
-N 100 1440 170 1440 {lab=ibias}
-N 100 1440 100 1630 {lab=ibias}
-C {lab_pin.sym} 100 1440 0 0 {lab=ibias}
+T {SINK GATE FILTER} 1900 540 0 0 0.4 0.4 {}
+T {The sink mirrors the ibias diode 26 times, so its gate is filtered below the shaper band.} 1900 590 0 0 0.3 0.3 {}
+T {rst bypasses the filter, which is then settled before the reset opens.} 1900 620 0 0 0.3 0.3 {}
+N 2120 700 2400 700 {lab=ibias}
+N 2120 700 2120 730 {lab=ibias}
+C {lab_pin.sym} 2120 700 0 0 {lab=ibias}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 1460 3 0 {name=M39 l=200u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 200 1440 0 1 {lab=ibias}
-C {lab_pin.sym} 200 1480 0 0 {lab=vss}
-T {filter resistor, own well at ibias, gate on vss: a gate on pd kicked ibias below vss at wake} 160 1405 0 0 0.2 0.2 {}
-N 230 1440 300 1440 {lab=flt1}
-N 300 1440 370 1440 {lab=flt1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 1460 3 0 {name=M40 l=200u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 400 1440 0 1 {lab=ibias}
-C {lab_pin.sym} 400 1480 0 0 {lab=vss}
-N 430 1440 500 1440 {lab=flt2}
-N 500 1440 570 1440 {lab=flt2}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 1460 3 0 {name=M41 l=200u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 600 1440 0 1 {lab=ibias}
-C {lab_pin.sym} 600 1480 0 0 {lab=vss}
-N 630 1440 700 1440 {lab=flt3}
-N 700 1440 770 1440 {lab=flt3}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 1460 3 0 {name=M42 l=200u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 1440 0 1 {lab=ibias}
-C {lab_pin.sym} 800 1480 0 0 {lab=vss}
-N 830 1440 900 1440 {lab=flt4}
-N 900 1440 970 1440 {lab=flt4}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1460 3 0 {name=M43 l=200u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1000 1440 0 1 {lab=ibias}
-C {lab_pin.sym} 1000 1480 0 0 {lab=vss}
-N 1030 1440 1100 1440 {lab=vbnf}
-N 1100 1440 1220 1440 {lab=vbnf}
-N 1220 1440 1220 1530 {lab=vbnf}
-C {lab_pin.sym} 1220 1440 0 1 {lab=vbnf}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 760 0 0 {name=M39 l=200u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2080 760 0 0 {lab=vss}
+C {lab_pin.sym} 2120 760 0 1 {lab=ibias}
+T {filter resistor, own well at ibias,
+gate on vss: a gate on pd kicked
+ibias below vss at wake} 2040 730 0 1 0.2 0.2 {}
+N 2120 790 2120 840 {lab=flt1}
+N 2120 840 2120 890 {lab=flt1}
+N 2120 840 2300 840 {lab=flt1}
+N 2300 840 2300 870 {lab=flt1}
+C {lab_pin.sym} 2300 840 0 1 {lab=flt1}
 
-C {sg13g2_pr/cap_cmim.sym} 1220 1560 0 0 {name=C3 model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
-N 1220 1590 1220 1630 {lab=vss}
-C {lab_pin.sym} 1220 1630 0 0 {lab=vss}
-T {5 pF} 1300 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 920 0 0 {name=M40 l=200u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2080 920 0 0 {lab=vss}
+C {lab_pin.sym} 2120 920 0 1 {lab=ibias}
+N 2120 950 2120 1000 {lab=flt2}
+N 2120 1000 2120 1050 {lab=flt2}
+N 2120 1000 2300 1000 {lab=flt2}
+N 2300 1000 2300 1030 {lab=flt2}
+C {lab_pin.sym} 2300 1000 0 1 {lab=flt2}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 280 1560 0 0 {name=M44 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 300 1440 300 1500 {lab=flt1}
-N 300 1500 300 1530 {lab=flt1}
-C {lab_pin.sym} 300 1500 0 1 {lab=flt1}
-C {lab_pin.sym} 260 1560 0 0 {lab=rst}
-C {lab_pin.sym} 300 1560 0 1 {lab=vss}
-N 300 1590 300 1630 {lab=ibias}
-T {reset presets every filter node to ibias} 280 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 480 1560 0 0 {name=M45 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 500 1440 500 1500 {lab=flt2}
-N 500 1500 500 1530 {lab=flt2}
-C {lab_pin.sym} 500 1500 0 1 {lab=flt2}
-C {lab_pin.sym} 460 1560 0 0 {lab=rst}
-C {lab_pin.sym} 500 1560 0 1 {lab=vss}
-N 500 1590 500 1630 {lab=ibias}
-C {sg13g2_pr/sg13_hv_nmos.sym} 680 1560 0 0 {name=M46 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 700 1440 700 1500 {lab=flt3}
-N 700 1500 700 1530 {lab=flt3}
-C {lab_pin.sym} 700 1500 0 1 {lab=flt3}
-C {lab_pin.sym} 660 1560 0 0 {lab=rst}
-C {lab_pin.sym} 700 1560 0 1 {lab=vss}
-N 700 1590 700 1630 {lab=ibias}
-C {sg13g2_pr/sg13_hv_nmos.sym} 880 1560 0 0 {name=M47 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 900 1440 900 1500 {lab=flt4}
-N 900 1500 900 1530 {lab=flt4}
-C {lab_pin.sym} 900 1500 0 1 {lab=flt4}
-C {lab_pin.sym} 860 1560 0 0 {lab=rst}
-C {lab_pin.sym} 900 1560 0 1 {lab=vss}
-N 900 1590 900 1630 {lab=ibias}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 1560 0 0 {name=M48 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1100 1440 1100 1530 {lab=vbnf}
-C {lab_pin.sym} 1060 1560 0 0 {lab=rst}
-C {lab_pin.sym} 1100 1560 0 1 {lab=vss}
-N 1100 1590 1100 1630 {lab=ibias}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1080 0 0 {name=M41 l=200u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2080 1080 0 0 {lab=vss}
+C {lab_pin.sym} 2120 1080 0 1 {lab=ibias}
+N 2120 1110 2120 1160 {lab=flt3}
+N 2120 1160 2120 1210 {lab=flt3}
+N 2120 1160 2300 1160 {lab=flt3}
+N 2300 1160 2300 1190 {lab=flt3}
+C {lab_pin.sym} 2300 1160 0 1 {lab=flt3}
 
-N 100 1630 300 1630 {lab=ibias}
-N 300 1630 500 1630 {lab=ibias}
-N 500 1630 700 1630 {lab=ibias}
-N 700 1630 900 1630 {lab=ibias}
-N 900 1630 1100 1630 {lab=ibias}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1240 0 0 {name=M42 l=200u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2080 1240 0 0 {lab=vss}
+C {lab_pin.sym} 2120 1240 0 1 {lab=ibias}
+N 2120 1270 2120 1320 {lab=flt4}
+N 2120 1320 2120 1370 {lab=flt4}
+N 2120 1320 2300 1320 {lab=flt4}
+N 2300 1320 2300 1350 {lab=flt4}
+C {lab_pin.sym} 2300 1320 0 1 {lab=flt4}
 
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1400 0 0 {name=M43 l=200u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2080 1400 0 0 {lab=vss}
+C {lab_pin.sym} 2120 1400 0 1 {lab=ibias}
+N 2120 1430 2120 1480 {lab=vbnf}
+N 2120 1480 2300 1480 {lab=vbnf}
+N 2300 1480 2300 1510 {lab=vbnf}
+N 2120 1480 2000 1480 {lab=vbnf}
+N 2000 1480 2000 1510 {lab=vbnf}
+C {lab_pin.sym} 2000 1480 0 0 {lab=vbnf}
+
+C {sg13g2_pr/cap_cmim.sym} 2000 1540 0 0 {name=C3 model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
+N 2000 1570 2000 1600 {lab=vss}
+C {lab_pin.sym} 2000 1600 0 0 {lab=vss}
+T {5 pF} 2030 1590 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 2280 900 0 0 {name=M44 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2260 900 0 0 {lab=rst}
+C {lab_pin.sym} 2300 900 0 1 {lab=vss}
+N 2300 930 2400 930 {lab=ibias}
+T {reset presets every
+filter node to ibias} 2420 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2280 1060 0 0 {name=M45 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2260 1060 0 0 {lab=rst}
+C {lab_pin.sym} 2300 1060 0 1 {lab=vss}
+N 2300 1090 2400 1090 {lab=ibias}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2280 1220 0 0 {name=M46 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2260 1220 0 0 {lab=rst}
+C {lab_pin.sym} 2300 1220 0 1 {lab=vss}
+N 2300 1250 2400 1250 {lab=ibias}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2280 1380 0 0 {name=M47 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2260 1380 0 0 {lab=rst}
+C {lab_pin.sym} 2300 1380 0 1 {lab=vss}
+N 2300 1410 2400 1410 {lab=ibias}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2280 1540 0 0 {name=M48 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2260 1540 0 0 {lab=rst}
+C {lab_pin.sym} 2300 1540 0 1 {lab=vss}
+N 2300 1570 2400 1570 {lab=ibias}
+
+N 2400 700 2400 930 {lab=ibias}
+N 2400 930 2400 1090 {lab=ibias}
+N 2400 1090 2400 1250 {lab=ibias}
+N 2400 1250 2400 1410 {lab=ibias}
+N 2400 1410 2400 1570 {lab=ibias}
 T {RF GATE BIAS: INPUT REPLICA AND 16 RF REPLICA DIODES} -40 1720 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1820 0 0 {name=M49 l=0.4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 20 1820 20 1790 {lab=vdd}
