@@ -579,7 +579,7 @@ The peak-detect core's schematic is drawn by hand and wired, with its devices gr
 detector). Its netlist was compared line by line with the netlist of the label-only sheet it replaced, after the
 estimated inner wire loads had been taken out of that sheet, and no device, size, net or port differs.
 
-The injector, both level shifters, the peak comparator and the shaper are redrawn the same way, wired and grouped
+The other seven leaf cells are redrawn the same way, wired and grouped
 by function. Each netlist was compared with the one of its label-only sheet: the port order, every instance name,
 model, size and the net on every terminal are unchanged, and only the order of the device lines differs. Their
 estimated wire loads stay in the schematics, because these cells are not drawn.
@@ -596,9 +596,16 @@ estimated wire loads stay in the schematics, because these cells are not drawn.
   with the mirror load below; the second stage with the Miller network from ``n1`` to ``out``; C2 and the discharge
   gate between ``vm`` and ``out``, with R2 above them as its 16 segments.
 
-The bias cell and the CSA are still grids of devices joined only by net labels. They were written as xschem text,
-partly by small drafting scripts that are not kept, and every netlist was compared device by device with the
-intended device list when the cells were drafted. They are to be redrawn in the same way.
+- Bias: the 10 uA from ``ibias`` enters a low-voltage cascode mirror (M1, M2, with R1 setting M1's drain voltage)
+  behind the power-down switch M19. A centre column stacks the PMOS reference M5/M6, R2 between ``pg`` and ``pc``,
+  and the NMOS leg M3/M4. Six cascoded legs hang from the ``pg`` and ``pc`` buses: the four block currents, then
+  VBASE (R3 to R7, C1) and VBL (R8 to R13, C2). The wake-boost group M21 to M25 charges the CSA's bias filter.
+- CSA: the folded cascode is in the middle, M1 with its cascode M74 down to the folding node, the sink M3 below
+  and the output branch M4/M5 with M2. Above it, between an ``in`` rail and an ``out`` rail, sit Cf (C1, C2), the
+  reset pair M18/M30 and the Rf stack M6 to M17, with the presets M19 to M29 from each stack node to ``in``. The
+  bias legs, the sink gate filter (M39 to M48, C3) and the Rf gate bias (M49 to M72) are groups of their own.
+
+With the bias cell and the CSA, every leaf cell is now a wired schematic.
 
 Simulation cost
 ---------------
