@@ -13,13 +13,14 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 SEQUENCER := build/kispdh_sequencer.vvp
+MODEL_OSDI := build/model/kispdh_channel.osdi
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all build netlist layout pdh-layout pdh-pex pictures typ corners mc test check refresh-case clean
 
 all: build
 
-build: netlist layout $(SEQUENCER)
+build: netlist layout $(SEQUENCER) $(MODEL_OSDI)
 
 # SCHEMATICS
 netlist: $(NETLISTS)
@@ -62,6 +63,11 @@ pictures: build/gds/pdh_core.gds
 $(SEQUENCER): rtl/kispdh_sequencer.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
+
+# VERILOG-A MODEL
+$(MODEL_OSDI): model/kispdh_channel.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 # BENCHES
 typ: build
