@@ -21,25 +21,27 @@ OSDI = ROOT / "build" / "model" / "kispdh_channel.osdi"
 PDK_OSDI = ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]
 
 CORE_PINS = "vdd vss {pin} out vg vbl s1 s1_b s2 s2_b s3 s3_b s4 s4_b s5 s5_b s6 s6_b pd pd_b ibias"
-MODEL_PINS = "vdd vss {det} {csa_out} {shaper} vss vss {pin} {out} vbl s1 s2 s3 s4 s5 s6 {peak}"
+MODEL_PINS = "vdd vss {det} {csa_out} {shaper} vss vss {pin} {out} {vbl} s1 s2 s3 s4 s5 s6 {peak}"
 
 HOLD_CAP = 2e-12
 MIRROR_RATIO = 0.5
-STEP = 0.02
+RAMP_RATE = 0.2e6                     # WRITE ramp slope, as a fraction of the level above VBASE per second
+RAMP_TIME = 300e-9
 DROOP_READ = 4e-6                     # extra READ time of the droop captures
 PULSE_PEAKS = [2.6, 0.4, 2.16, 0.84, 1.72, 1.28]
-FIT_LEVELS = [2.6, 0.4, 2.0, 1.0]     # written DC levels, then a step capture at STEP_LEVEL
-STEP_LEVEL = 1.5
-GRID_GM = [30e-6, 45e-6, 60e-6, 80e-6, 100e-6, 130e-6, 170e-6, 220e-6]
-GRID_VG_CAP = [20e-15, 40e-15, 80e-15, 160e-15, 320e-15]
+FIT_LEVELS = [2.6, 0.4, 2.0, 1.0, 1.5]    # written DC levels, each reached by a WRITE ramp
+GRID_GM = [30e-6 * 1.25 ** index for index in range(11)]
+GRID_VG_CAP = [20e-15, 40e-15, 80e-15, 160e-15]
 FIT_ITERATIONS = 3
+FRONT_END_STOP = 4.5e-6
 CHARGE_START = 0.2e-6                 # detector pulse of the model's front end, before the first capture
-STEP_WINDOW = np.arange(0.0, 400e-9, 10e-9)
+RAMP_WINDOW = np.arange(0.0, RAMP_TIME + 200e-9, 10e-9)
 
 # design values that the block runs do not set
 DEFAULTS = {
-    "ota_gain": 2000.0, "ota_imax": 40e-6, "ota_cout": 30e-15, "vg_cap": 100e-15, "ota_gm": 100e-6,
-    "offset_low": 0.0, "offset_high": 0.0, "offset_cross": 1.5, "offset_width": 0.2, "pedestal_cap": 0.0,
+    "ota_gain": 2000.0, "ota_imax": 40e-6, "ota_cout": 30e-15, "vg_cap": 100e-15, "gm_low": 100e-6,
+    "gm_high": 100e-6, "offset_low": 0.0, "offset_high": 0.0, "pair_cross": 1.5, "pair_width": 0.2,
+    "pedestal_cap": 0.0,
     "droop_low": 0.0, "droop_high": 0.0, "cf": 200e-15, "c1": 2.2e-12, "c2": 0.4e-12,
 }
 
@@ -95,7 +97,7 @@ def model_deck(title, captures, header, vdd, params, waves="waves.dat", charge=N
     lines += st.drive_deck(captures, vdd)
     lines += ["", "* MODEL", model_card("channel", params)]
     lines.append("nch " + MODEL_PINS.format(det="det", csa_out="csa_out", shaper="shaper", pin="in", out="out",
-                                            peak="peak") + " channel")
+                                            vbl="vbl", peak="peak") + " channel")
     lines += ["cdet det vdd 10p", "cshaper shaper vss 20f", "cpeak peak vss 20f"]
     vectors = ["v(in)", "v(adc)", "v(out)", "v(nch#hold)", "v(nch#vg)"]
     if charge is not None:
@@ -107,25 +109,30 @@ def model_deck(title, captures, header, vdd, params, waves="waves.dat", charge=N
     return "\n".join(lines) + "\n"
 
 
-def grid_deck(captures, header, vdd, base, grid, waves="grid.dat"):
-    """Copies of the model with their own input wire, one per parameter set, on the shared drives."""
+def grid_deck(capture, header, vdd, base, grid, waves="grid.dat"):
+    """Copies of the model with their own input wire, one per parameter set, through one WRITE ramp.
+
+    The run ends before READ, so no hold is reset onto the shared VBL leg."""
+    captures = st.schedule([capture])
     lines = ["kispdh model bench: loop grid", f".include {header}"]
     lines += st.drive_deck(captures, vdd)
     vectors = ["v(in)"]
     for index, point in enumerate(grid):
         lines.append(model_card(f"channel{index}", {**base, **point}))
-        lines += [f"rin{index} shape in{index} 1k", f"cin{index} in{index} vss 20f",
-                  f"cout{index} out{index} vss 5p",
-                  "n" + str(index) + " " + MODEL_PINS.format(det=f"det{index}", csa_out=f"csa{index}",
-                                                             shaper=f"shaper{index}", pin=f"in{index}",
-                                                             out=f"out{index}", peak=f"peak{index}")
-                  + f" channel{index}", f"cdet{index} det{index} vdd 10p"]
+        pins = MODEL_PINS.format(det=f"det{index}", csa_out=f"csa{index}", shaper=f"shaper{index}", pin=f"in{index}",
+                                 out=f"out{index}", vbl="vbl", peak=f"peak{index}")
+        lines += [f"rin{index} shape in{index} 1k", f"cin{index} in{index} vss 20f", f"cout{index} out{index} vss 5p",
+                  f"n{index} {pins} channel{index}", f"cdet{index} det{index} vdd 10p"]
         vectors.append(f"v(n{index}#hold)")
-    lines += control(vectors, stop_time(captures), waves)
+    lines += control(vectors, grid_stop(captures[0]), waves)
     return "\n".join(lines) + "\n"
 
 
-def front_end_deck(header, netlist, vdd, charge=10e-15, start=2e-6, stop=6e-6, waves="front.dat"):
+def grid_stop(capture):
+    return capture.step_time + RAMP_WINDOW[-1] + 0.1e-6
+
+
+def front_end_deck(header, netlist, vdd, charge=10e-15, start=2e-6, stop=FRONT_END_STOP, waves="front.dat"):
     """CSA and shaper with the bias cell, held armed, loaded by the core; a charge pulse into 10 pF."""
     lines = [
         "kispdh model bench: charge amplifier and shaper",
@@ -205,22 +212,23 @@ def capture_rows(waves, captures, hold="xdut.hold", source="in"):
     return rows
 
 
-def step_response(time, hold, when):
-    """Hold rise after a WRITE step, as a fraction of its final value, over STEP_WINDOW."""
-    before = ev.value_at(time, hold, when - 5e-9)
-    after = ev.value_at(time, hold, when + 450e-9)
-    if abs(after - before) < 0.25 * STEP:
-        raise MeasureError(f"the hold moved {1e3 * (after - before):.2f} mV after a {1e3 * STEP:.0f} mV step")
-    return np.array([(ev.value_at(time, hold, when + dt) - before) / (after - before) for dt in STEP_WINDOW])
+def ramp_lag(waves, capture, hold="xdut.hold", source="in", check=True):
+    """Hold minus input over RAMP_WINDOW of a WRITE ramp, less its value just before, as a fraction of the ramp."""
+    time = waves.time
+    before = capture.step_time - 5e-9
+    settled = ev.value_at(time, waves[hold], before) - ev.value_at(time, waves[source], before)
+    lag = np.array([ev.value_at(time, waves[hold], capture.step_time + dt)
+                    - ev.value_at(time, waves[source], capture.step_time + dt) for dt in RAMP_WINDOW]) - settled
+    if check and not -1.2 < lag.min() / capture.step < -0.02:
+        raise MeasureError(f"the hold lags a {1e3 * capture.step:.1f} mV WRITE ramp at {capture.peak:.2f} V "
+                           f"by {-1e3 * lag.min():.2f} mV")
+    return lag / capture.step
 
 
-def rise_time(response):
-    """10 to 90% rise time of a normalised step response sampled on STEP_WINDOW."""
-    low = ev.crossings(STEP_WINDOW, response, 0.1, "rise")
-    high = ev.crossings(STEP_WINDOW, response, 0.9, "rise")
-    if len(low) == 0 or len(high) == 0:
-        raise MeasureError("the step response never crosses 10% and 90%")
-    return float(high[0] - low[0])
+def ramp_pole(lag, capture):
+    """Loop pole in Hz from the steady lag at the end of a WRITE ramp, lag = slope tau."""
+    end = float(np.interp(capture.duration, RAMP_WINDOW, lag)) * capture.step
+    return (capture.step / capture.duration) / -end / (2 * math.pi) if end < 0 else float("nan")
 
 
 def droop(waves, capture, node="xdut.hold"):
@@ -280,8 +288,8 @@ def fit_offset(levels, read_mv, gain, vmid):
             if best is None or residual < best[0]:
                 best = (residual, solution, cross, width)
     _, (low, high), cross, width = best
-    return {"offset_low": float(low), "offset_high": float(high), "offset_cross": float(cross),
-            "offset_width": float(width)}
+    return {"offset_low": float(low), "offset_high": float(high), "pair_cross": float(cross),
+            "pair_width": float(width)}
 
 
 def fit_static(levels, core_mv, model_mv, params, vdd):
@@ -300,17 +308,46 @@ def fit_static(levels, core_mv, model_mv, params, vdd):
     return fitted
 
 
-def best_loop(core_response, grid_responses, grid):
-    errors = [float(np.sqrt(np.mean((response - core_response) ** 2))) for response in grid_responses]
+def best_gm(core_response, responses, grid_gm):
+    """Transconductance whose ramp response is nearest the core's, refined by a parabola in log(gm)."""
+    errors = np.array([np.sqrt(np.mean((response - core_response) ** 2)) for response in responses])
     index = int(np.argmin(errors))
-    return grid[index], errors[index]
+    if 0 < index < len(grid_gm) - 1:
+        x = np.log(grid_gm[index - 1:index + 2])
+        a, b, _ = np.polyfit(x, errors[index - 1:index + 2], 2)
+        if a > 0:
+            return float(np.exp(np.clip(-b / (2 * a), x[0], x[2]))), float(errors[index])
+    return float(grid_gm[index]), float(errors[index])
+
+
+def fit_loop(core_responses, grid_responses, grid_gm, grid_cap, shares):
+    """Mirror gate capacitance shared by every level, and gm of each pair from the steps at their levels.
+
+    grid_responses[cap][gm] holds the model's ramp responses, one per level."""
+    best = None
+    for cap_index, cap in enumerate(grid_cap):
+        fits = [best_gm(core, [grid_responses[cap_index][gm_index][level] for gm_index in range(len(grid_gm))],
+                        grid_gm) for level, core in enumerate(core_responses)]
+        total = float(np.sqrt(np.mean([error ** 2 for _, error in fits])))
+        if best is None or total < best[0]:
+            best = (total, cap, [gm for gm, _ in fits])
+    total, cap, gms = best
+    shares = np.asarray(shares, dtype=float)
+    basis = np.column_stack([1 - shares, shares])
+    (low, high), *_ = np.linalg.lstsq(basis, np.asarray(gms), rcond=None)
+    floor = min(grid_gm)
+    return {"vg_cap": cap, "gm_low": max(float(low), floor), "gm_high": max(float(high), floor)}, total, gms
+
+
+def nmos_share(levels, params):
+    return 1 / (1 + np.exp(-(np.asarray(levels, dtype=float) - params["pair_cross"]) / params["pair_width"]))
 
 
 # BENCH
 def fit_captures():
-    captures = [st.Capture("plateau", level) for level in FIT_LEVELS]
+    captures = [st.Capture("ramp", level, step=RAMP_RATE * RAMP_TIME * (level - st.VBASE), duration=RAMP_TIME)
+                for level in FIT_LEVELS]
     captures[0].hold_read = captures[1].hold_read = DROOP_READ
-    captures.append(st.Capture("step", STEP_LEVEL, step=STEP))
     return st.schedule(captures)
 
 
@@ -324,26 +361,34 @@ def bench(folder, header, netlist, vdd, transistors=True):
     if not OSDI.is_file():
         raise SimulationError(f"{OSDI} is missing; make build compiles it")
     fit, pulses = fit_captures(), pulse_captures()
-    step = fit[-1]
     figures = {}
 
-    # transistor runs: the fit captures and the pulses on the extracted core
+    # transistor runs: the written levels and the pulses on the extracted core
     if transistors:
         ngspice(folder, [("core_fit", core_deck("core, written levels", fit, header, netlist, vdd, "core_fit.dat"),
-                      stop_time(fit)),
-                     ("core_pulses", core_deck("core, CR-RC pulses", pulses, header, netlist, vdd,
+                          stop_time(fit)),
+                         ("core_pulses", core_deck("core, CR-RC pulses", pulses, header, netlist, vdd,
                                                    "core_pulses.dat"), stop_time(pulses))])
     core_fit = complete(read(folder / "core_fit.dat"), stop_time(fit))
     core_pulses = complete(read(folder / "core_pulses.dat"), stop_time(pulses))
+    core_rows = capture_rows(core_fit, fit)
+    levels = [row["peak"] for row in core_rows]
+    core_read_mv = [row["err_out_mv"] - row["err_hold_mv"] for row in core_rows]
 
-    # charge amplifier and shaper, beside the loop grid of the model
+    # offset against common mode, which also places the crossover of the two pairs
     params = dict(DEFAULTS)
-    grid = [{"ota_gm": gm, "vg_cap": cap} for gm in GRID_GM for cap in GRID_VG_CAP]
-    decks = [("grid", grid_deck(fit, header, vdd, params, grid, "grid.dat"), stop_time(fit))]
+    params.update(fit_offset(levels, core_read_mv, params["ota_gain"], 0.5 * vdd))
+
+    # loop: the model's grid through each WRITE ramp, two at a time, the first beside the front end
+    grid = [{"gm_low": gm, "gm_high": gm, "vg_cap": cap} for cap in GRID_VG_CAP for gm in GRID_GM]
+    ramps = [st.Capture("ramp", capture.peak, step=capture.step, duration=capture.duration) for capture in fit]
+    decks = [(f"grid{index}", grid_deck(ramp, header, vdd, params, grid, f"grid{index}.dat"), grid_stop(ramp))
+             for index, ramp in enumerate(ramps)]
     if transistors:
-        decks.append(("front_end", front_end_deck(header, netlist, vdd), 6e-6))
-    ngspice(folder, decks)
-    gain, peaking = front_end(complete(read(folder / "front.dat"), 6e-6))
+        decks.insert(1, ("front_end", front_end_deck(header, netlist, vdd), FRONT_END_STOP))
+    for first in range(0, len(decks), 2):
+        ngspice(folder, decks[first:first + 2])
+    gain, peaking = front_end(complete(read(folder / "front.dat"), FRONT_END_STOP))
     figures["gain_mv_per_fc"] = gain
     figures["peaking_us"] = peaking
     tau = peaking * 1e-6
@@ -351,20 +396,27 @@ def bench(folder, header, netlist, vdd, transistors=True):
     params["c2"] = tau / 2.5e6
     params["cf"] = (params["c1"] / params["c2"]) / math.e / (gain * 1e-3 / 1e-15)
 
-    # loop pole from the WRITE step
-    core_response = step_response(core_fit.time, core_fit["xdut.hold"], step.step_time)
-    grid_waves = complete(read(folder / "grid.dat"), stop_time(fit))
-    grid_responses = [step_response(grid_waves.time, grid_waves[f"n{index}#hold"], step.step_time)
-                      for index in range(len(grid))]
-    loop, loop_rms = best_loop(core_response, grid_responses, grid)
+    # the ramp lag of the core at each level, against the grid's
+    core_responses = [ramp_lag(core_fit, capture) for capture in fit]
+    grid_responses = [[[] for _ in GRID_GM] for _ in GRID_VG_CAP]
+    for index, ramp in enumerate(ramps):
+        waves = complete(read(folder / f"grid{index}.dat"), grid_stop(ramp))
+        for cap_index in range(len(GRID_VG_CAP)):
+            for gm_index in range(len(GRID_GM)):
+                grid_responses[cap_index][gm_index].append(
+                    ramp_lag(waves, ramp, f"n{cap_index * len(GRID_GM) + gm_index}#hold", check=False))
+    loop, loop_rms, level_gm = fit_loop(core_responses, grid_responses, GRID_GM, GRID_VG_CAP,
+                                        nmos_share(levels, params))
     params.update(loop)
-    figures["write_rise_ns"] = 1e9 * rise_time(core_response)
-    figures["write_pole_mhz"] = 1e-6 * MIRROR_RATIO * params["ota_gm"] / (2 * math.pi * HOLD_CAP)
+    low, high = levels.index(min(levels)), levels.index(max(levels))
+    figures["write_pole_mhz_low"] = 1e-6 * ramp_pole(core_responses[low], fit[low])
+    figures["write_pole_mhz_high"] = 1e-6 * ramp_pole(core_responses[high], fit[high])
+    figures["gm_low_us"] = 1e6 * params["gm_low"]
+    figures["gm_high_us"] = 1e6 * params["gm_high"]
     figures["mirror_gate_cap_ff"] = 1e15 * params["vg_cap"]
     figures["step_fit_rms_pct"] = 100 * loop_rms
 
     # droop and READ settling from the written levels
-    core_rows = capture_rows(core_fit, fit)
     slopes = {capture.peak: droop(core_fit, capture) for capture in fit if capture.hold_read > 0}
     params["droop_low"] = slopes[min(slopes)]
     params["droop_high"] = slopes[max(slopes)]
@@ -373,8 +425,6 @@ def bench(folder, header, netlist, vdd, transistors=True):
     figures["read_settle_ns"] = 1e9 * max(read_settle(core_fit, capture) for capture in fit)
 
     # offset, A0 and pedestal: the model on the written levels, corrected from its difference to the core
-    levels = [row["peak"] for row in core_rows]
-    core_read_mv = [row["err_out_mv"] - row["err_hold_mv"] for row in core_rows]
     for iteration in range(FIT_ITERATIONS):
         params.update(fit_offset(levels, core_read_mv, params["ota_gain"], 0.5 * vdd))
         name = f"model_fit{iteration}"

@@ -15,10 +15,11 @@ RESET_ENTRY = 36
 @dataclasses.dataclass
 class Capture:
     """One ARMED, WRITE, READ and RESET round of the core with its input shape."""
-    kind: str                 # pulse (CR-RC), plateau (written DC level) or step (plateau, then a small step)
+    kind: str                 # pulse (CR-RC), plateau (written DC level) or ramp (plateau, then a ramp to the peak)
     peak: float               # input peak above ground, in V
     arm: float = 0.0
-    step: float = 0.0         # step size of a step capture
+    step: float = 0.0         # height of the ramp
+    duration: float = EDGE    # time of the ramp
     hold_read: float = 0.0    # extra READ time before the sample switch opens, for droop
 
     @property
@@ -35,7 +36,7 @@ class Capture:
 
     @property
     def step_time(self):
-        return self.start + 2.0e-6
+        return self.start + 1.7e-6
 
     @property
     def sample_close(self):
@@ -64,8 +65,8 @@ class Capture:
         fall_start = self.read - 0.5e-6
         fall = f"min(max(time-{fall_start:.6e},0)/0.5e-6,1)"
         terms = f"{height:.6f}*0.5*(1-cos(3.14159265*{rise}))*0.5*(1+cos(3.14159265*{fall}))"
-        if self.kind == "step":
-            edge = f"min(max(time-{self.step_time:.6e},0)/{EDGE:.1e},1)"
+        if self.kind == "ramp":
+            edge = f"min(max(time-{self.step_time:.6e},0)/{self.duration:.4e},1)"
             terms += f"+{self.step:.6f}*{edge}*0.5*(1+cos(3.14159265*{fall}))"
         return terms
 

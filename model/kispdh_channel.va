@@ -35,14 +35,15 @@ module kispdh_channel(vdd, vss, det, csa_out, shaper_out, csa_reset, baseline,
     parameter real switch_vwidth = 0.05 from (0:inf);   // V, control span of the transition
 
     // PEAK DETECTOR OTA
-    parameter real ota_gm = 100e-6 from (0:inf);        // S, transconductance
+    parameter real gm_low = 100e-6 from (0:inf);        // S, transconductance on the PMOS pair, low common mode
+    parameter real gm_high = 100e-6 from (0:inf);       // S, transconductance on the NMOS pair, high common mode
     parameter real ota_gain = 2000 from (1:inf);        // open-loop gain, Eq. (4)
     parameter real ota_imax = 40e-6 from (0:inf);       // A, output current limit
     parameter real ota_cout = 1e-12 from (0:inf);       // F, output node with compensation
     parameter real offset_low = 0;                      // V, input offset on the PMOS pair, low common mode
     parameter real offset_high = 0;                     // V, input offset on the NMOS pair, high common mode
-    parameter real offset_cross = 1.5;                  // V, common mode of the pair crossover
-    parameter real offset_width = 0.2 from (0:inf);     // V, span of the crossover
+    parameter real pair_cross = 1.5;                    // V, common mode of the crossover between the pairs
+    parameter real pair_width = 0.2 from (0:inf);       // V, span of the crossover
     parameter real ota_rail = 0.05 from (0:inf);        // V, output headroom scale at either rail
     parameter real inn_cap = 100e-15 from (0:inf);      // F, inverting input node
 
@@ -66,7 +67,7 @@ module kispdh_channel(vdd, vss, det, csa_out, shaper_out, csa_reset, baseline,
     parameter real comp_rout = 1e3 from (0:inf);        // Ohm, output
 
     real g1, g2, g3, g4, g5, g6, g_reset, g_baseline;
-    real ut, supply, vsg, m2_current, offset, vd, drive, headroom, shaper_current, threshold, on;
+    real ut, supply, vsg, m2_current, nmos_share, offset, gm, vd, drive, headroom, shaper_current, threshold, on;
 
     analog function real switch_g;
         input control, vth, vwidth, ron, roff;
@@ -112,15 +113,17 @@ module kispdh_channel(vdd, vss, det, csa_out, shaper_out, csa_reset, baseline,
         // OTA
         // The hold node is the non-inverting input in both phases, so the offset of the pair in use cancels over
         // a WRITE and READ pair. The finite gain about mid-supply leaves (Vg - Vpeak) / A0, Eq. (4).
-        offset = offset_low + (offset_high - offset_low) / (1 + exp(-(V(hold, vss) - offset_cross) / offset_width));
+        nmos_share = 1 / (1 + exp(-(V(hold, vss) - pair_cross) / pair_width));
+        offset = offset_low + (offset_high - offset_low) * nmos_share;
+        gm = gm_low + (gm_high - gm_low) * nmos_share;
         vd = V(hold, inn) + offset;
-        drive = ota_imax * tanh(ota_gm * vd / ota_imax);
+        drive = ota_imax * tanh(gm * vd / ota_imax);
         if (drive > 0)
             headroom = 1 - exp(-max(V(vdd, ota), 0) / ota_rail);
         else
             headroom = 1 - exp(-max(V(ota, vss), 0) / ota_rail);
         drive = drive * headroom;
-        I(ota, vss) <+ -drive + ota_gm / ota_gain * (V(ota, vss) - 0.5 * supply);
+        I(ota, vss) <+ -drive + gm / ota_gain * (V(ota, vss) - 0.5 * supply);
         I(ota, vss) <+ ota_cout * ddt(V(ota, vss));
         I(ota, vg) <+ g2 * V(ota, vg);
         I(ota, out) <+ g4 * V(ota, out);
