@@ -29,7 +29,7 @@ RAMP_RATE = 0.2e6                     # WRITE ramp slope, as a fraction of the l
 RAMP_TIME = 300e-9
 DROOP_READ = 4e-6                     # extra READ time of the droop captures
 PULSE_PEAKS = [2.6, 0.4, 2.16, 0.84, 1.72, 1.28]
-FIT_LEVELS = [2.6, 0.4, 2.0, 1.0, 1.5]    # written DC levels, each reached by a WRITE ramp
+FIT_LEVELS = [2.6, 0.4, 2.0, 1.0, 1.6, 1.3]    # written DC levels, each reached by a WRITE ramp; two near the crossover
 GRID_GM = [30e-6 * 1.25 ** index for index in range(11)]
 GRID_VG_CAP = [20e-15, 40e-15, 80e-15, 160e-15]
 FIT_ITERATIONS = 3
@@ -40,7 +40,7 @@ RAMP_WINDOW = np.arange(0.0, RAMP_TIME + 200e-9, 10e-9)
 # design values that the block runs do not set
 DEFAULTS = {
     "ota_gain": 2000.0, "ota_imax": 40e-6, "ota_cout": 30e-15, "vg_cap": 100e-15, "gm_low": 100e-6,
-    "gm_high": 100e-6, "offset_low": 0.0, "offset_high": 0.0, "pair_cross": 1.5, "pair_width": 0.2,
+    "gm_high": 100e-6, "gm_cross": 0.0, "offset_low": 0.0, "offset_high": 0.0, "pair_cross": 1.5, "pair_width": 0.2,
     "pedestal_cap": 0.0,
     "droop_low": 0.0, "droop_high": 0.0, "cf": 200e-15, "c1": 2.2e-12, "c2": 0.4e-12,
 }
@@ -333,10 +333,12 @@ def fit_loop(core_responses, grid_responses, grid_gm, grid_cap, shares):
             best = (total, cap, [gm for gm, _ in fits])
     total, cap, gms = best
     shares = np.asarray(shares, dtype=float)
-    basis = np.column_stack([1 - shares, shares])
-    (low, high), *_ = np.linalg.lstsq(basis, np.asarray(gms), rcond=None)
+    basis = np.column_stack([1 - shares, shares, 4 * shares * (1 - shares)])
+    (low, high, cross), *_ = np.linalg.lstsq(basis, np.asarray(gms), rcond=None)
     floor = min(grid_gm)
-    return {"vg_cap": cap, "gm_low": max(float(low), floor), "gm_high": max(float(high), floor)}, total, gms
+    low, high = max(float(low), floor), max(float(high), floor)
+    cross = max(float(cross), floor - 0.5 * (low + high))
+    return {"vg_cap": cap, "gm_low": low, "gm_high": high, "gm_cross": cross}, total, gms
 
 
 def nmos_share(levels, params):
@@ -380,7 +382,7 @@ def bench(folder, header, netlist, vdd, transistors=True):
     params.update(fit_offset(levels, core_read_mv, params["ota_gain"], 0.5 * vdd))
 
     # loop: the model's grid through each WRITE ramp, two at a time, the first beside the front end
-    grid = [{"gm_low": gm, "gm_high": gm, "vg_cap": cap} for cap in GRID_VG_CAP for gm in GRID_GM]
+    grid = [{"gm_low": gm, "gm_high": gm, "gm_cross": 0.0, "vg_cap": cap} for cap in GRID_VG_CAP for gm in GRID_GM]
     ramps = [st.Capture("ramp", capture.peak, step=capture.step, duration=capture.duration) for capture in fit]
     decks = [(f"grid{index}", grid_deck(ramp, header, vdd, params, grid, f"grid{index}.dat"), grid_stop(ramp))
              for index, ramp in enumerate(ramps)]
@@ -413,6 +415,7 @@ def bench(folder, header, netlist, vdd, transistors=True):
     figures["write_pole_mhz_high"] = 1e-6 * ramp_pole(core_responses[high], fit[high])
     figures["gm_low_us"] = 1e6 * params["gm_low"]
     figures["gm_high_us"] = 1e6 * params["gm_high"]
+    figures["gm_cross_us"] = 1e6 * params["gm_cross"]
     figures["mirror_gate_cap_ff"] = 1e15 * params["vg_cap"]
     figures["step_fit_rms_pct"] = 100 * loop_rms
 

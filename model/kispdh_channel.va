@@ -37,6 +37,7 @@ module kispdh_channel(vdd, vss, det, csa_out, shaper_out, csa_reset, baseline,
     // PEAK DETECTOR OTA
     parameter real gm_low = 100e-6 from (0:inf);        // S, transconductance on the PMOS pair, low common mode
     parameter real gm_high = 100e-6 from (0:inf);       // S, transconductance on the NMOS pair, high common mode
+    parameter real gm_cross = 0;                        // S, extra transconductance where both pairs conduct
     parameter real ota_gain = 2000 from (1:inf);        // open-loop gain, Eq. (4)
     parameter real ota_imax = 40e-6 from (0:inf);       // A, output current limit
     parameter real ota_cout = 1e-12 from (0:inf);       // F, output node with compensation
@@ -115,7 +116,7 @@ module kispdh_channel(vdd, vss, det, csa_out, shaper_out, csa_reset, baseline,
         // a WRITE and READ pair. The finite gain about mid-supply leaves (Vg - Vpeak) / A0, Eq. (4).
         nmos_share = 1 / (1 + exp(-(V(hold, vss) - pair_cross) / pair_width));
         offset = offset_low + (offset_high - offset_low) * nmos_share;
-        gm = gm_low + (gm_high - gm_low) * nmos_share;
+        gm = gm_low + (gm_high - gm_low) * nmos_share + 4 * gm_cross * nmos_share * (1 - nmos_share);
         vd = V(hold, inn) + offset;
         drive = ota_imax * tanh(gm * vd / ota_imax);
         if (drive > 0)
