@@ -16,7 +16,7 @@ SEQUENCER := build/kispdh_sequencer.vvp
 MODEL_OSDI := build/model/kispdh_channel.osdi
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlist layout pdh-layout pdh-pex pictures typ corners mc test check refresh-case clean
+.PHONY: all build netlist layout pdh-layout pdh-pex pictures typ corners mc test check refresh-case clean model sweep
 
 all: build
 
@@ -88,6 +88,21 @@ mc: build
 # a pulse timed into a hold refresh, run by hand at tt
 refresh-case: build
 	$(SIGNOFF) sim signoff/kispdh.toml refresh --corner tt
+
+# MODEL AND SWEEPS
+# The fit of each corner is kept under build/model, because the next signoff sim replaces its run folder.
+MODEL_CORNERS := tt ss_cold ff_hot
+# events per train at 1, 10, 30 and 100 kHz, cut to about 20 minutes of two cores
+SWEEP_EVENTS ?= 12 80 240 800
+
+model: build
+	@status=0; for corner in $(MODEL_CORNERS); do \
+	  $(SIGNOFF) sim signoff/kispdh.toml model --corner $$corner || status=1; \
+	  $(PYTHON) -m kispdh.model collect $$corner || status=1; \
+	done; exit $$status
+
+sweep: build
+	$(PYTHON) -m kispdh.sweep --corner tt --rates 1 10 30 100 --events $(SWEEP_EVENTS)
 
 # CHECKS
 test:

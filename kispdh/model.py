@@ -473,13 +473,55 @@ def bench(folder, header, netlist, vdd, transistors=True):
     return figures, params
 
 
+SIGNOFF_RUNS = ROOT / "build" / "signoff" / "kispdh.sim.model" / "spec" / "model"
+COLLECTED = ROOT / "build" / "model"
+
+
+def parse_figures(text):
+    """The name = number lines that the bench printed; a bench without agree_mv failed."""
+    figures = {}
+    for line in text.splitlines():
+        words = line.split("=")
+        if len(words) == 2 and words[0].strip().isidentifier():
+            try:
+                figures[words[0].strip()] = float(words[1])
+            except ValueError:
+                raise MeasureError(f"garbled figure line: {line.strip()[:60]}") from None
+    if "agree_mv" not in figures:
+        raise MeasureError("the bench printed no agree_mv")
+    return figures
+
+
+def collect(corner, runs=SIGNOFF_RUNS, target=COLLECTED):
+    """Keeps one corner's fit where make sweep reads it, since the next signoff sim replaces the run folder."""
+    source, destination = Path(runs) / corner, Path(target) / corner
+    figures = parse_figures((source / "command.log").read_text(errors="replace"))
+    destination.mkdir(parents=True, exist_ok=True)
+    for name in ("model_params.json", "agreement.csv", "header.spice"):
+        if not (source / name).is_file():
+            raise MeasureError(f"{source / name} is missing")
+        (destination / name).write_bytes((source / name).read_bytes())
+    (destination / "figures.json").write_text(json.dumps(figures, indent=1) + "\n")
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kispdh.model")
     sub = parser.add_subparsers(dest="command", required=True)
     sub.add_parser("bench", help="block runs, fit and agreement at the corner that signoff sets")
+    keep = sub.add_parser("collect", help="keep a corner's fit under build/model for make sweep")
+    keep.add_argument("corner")
     refit = sub.add_parser("refit", help="fit and agreement again on the transistor runs of a bench folder")
     refit.add_argument("folder", type=Path)
     args = parser.parse_args(argv)
+    if args.command == "collect":
+        try:
+            figures = collect(args.corner)
+        except (MeasureError, OSError) as error:
+            print(f"model collect failed: {error}", file=sys.stderr)
+            return 1
+        print(f"{args.corner}: " + ", ".join(f"{name} {value:.4g}" for name, value in figures.items()))
+        return 0
     if args.command == "refit":
         folder = args.folder
         vdd = float(re.search(r"\.param vdd=([0-9.]+)", (folder / "header.spice").read_text()).group(1))
