@@ -326,3 +326,33 @@ first capture after wake. The other 31 samples ran, and so did all 32 in the ``m
 the ten-device level shifter, as well as the 16 samples that CI judges. The node is the one where the wake bench
 stopped before the CSA filter gates moved to vss (Wake at ss_cold stopped at the CSA bias node). The cause has not
 been traced yet, so the sample stays in the run as a miss and doc/mismatch.rst counts it as not run.
+
+Model hold leaked through its open switches
+-------------------------------------------
+
+The first fit of the Verilog-A model moved the hold by 13 mV at 2.6 V within 2 us of READ, against 1.3 mV on the
+extracted core. The model's switches are logistic conductances of their control voltage, and with a 0.15 V control
+span an open switch still passed 5.6 nS, which S6 turned into a 13 nA leak to VBL. A span of 0.05 V leaves an open
+switch at 1e-18 S, under the 1 TOhm floor that the model adds on purpose. Found with scratch decks of the model
+bench at tt (2026-12-21).
+
+Model OTA output passed the supply
+----------------------------------
+
+The same first fit let the OTA output of the model reach 18 V after each peak, where the core's rails at vdd. The
+output current of the model's transconductor now falls to zero within about 50 mV of either rail.
+
+Droop fitted from a settling output
+-----------------------------------
+
+The model bench first took droop as the slope of ``out`` from 1 us into READ, while the 5 pF ADC capacitor was
+still settling, and read 0.37 and 0.46 V/ms at tt. The model then drifted by 2 mV over a READ. Droop is now the
+slope of the hold node from 2 us into a READ held 4 us longer than usual, which gave -0.0003 and -0.017 V/ms at tt
+(``signoff sim signoff/kispdh.toml model --corner tt``, 2026-12-21).
+
+Model copies shared one VBL leg
+-------------------------------
+
+The loop fit runs many copies of the model side by side. With one VBL leg for all of them, every RESET dumped up to
+44 hold capacitors into it and the next captures started from a wrong level. Each grid run now holds a single WRITE
+ramp and ends before READ, so no hold is reset during the run.

@@ -24,12 +24,12 @@ CORE_PINS = "vdd vss {pin} out vg vbl s1 s1_b s2 s2_b s3 s3_b s4 s4_b s5 s5_b s6
 MODEL_PINS = "vdd vss {det} {csa_out} {shaper} vss vss {pin} {out} {vbl} s1 s2 s3 s4 s5 s6 {peak}"
 
 HOLD_CAP = 2e-12
-MIRROR_RATIO = 0.5
 RAMP_RATE = 0.2e6                     # WRITE ramp slope, as a fraction of the level above VBASE per second
 RAMP_TIME = 300e-9
 DROOP_READ = 4e-6                     # extra READ time of the droop captures
 PULSE_PEAKS = [2.6, 0.4, 2.16, 0.84, 1.72, 1.28]
-FIT_LEVELS = [2.6, 0.4, 2.0, 1.0, 1.6, 1.3]    # written DC levels, each reached by a WRITE ramp; two near the crossover
+# written levels, each reached by a WRITE ramp; 1.3 and 1.6 V lie near the crossover of the input pairs
+FIT_LEVELS = [2.6, 0.4, 2.0, 1.0, 1.6, 1.3]
 GRID_GM = [30e-6 * 1.25 ** index for index in range(11)]
 GRID_VG_CAP = [20e-15, 40e-15, 80e-15, 160e-15]
 FIT_ITERATIONS = 3
@@ -41,8 +41,7 @@ RAMP_WINDOW = np.arange(0.0, RAMP_TIME + 200e-9, 10e-9)
 DEFAULTS = {
     "ota_gain": 2000.0, "ota_imax": 40e-6, "ota_cout": 30e-15, "vg_cap": 100e-15, "gm_low": 100e-6,
     "gm_high": 100e-6, "gm_cross": 0.0, "offset_low": 0.0, "offset_high": 0.0, "pair_cross": 1.5, "pair_width": 0.2,
-    "pedestal_cap": 0.0,
-    "droop_low": 0.0, "droop_high": 0.0, "cf": 200e-15, "c1": 2.2e-12, "c2": 0.4e-12,
+    "pedestal_cap": 0.0, "droop_low": 0.0, "droop_high": 0.0, "cf": 200e-15, "c1": 2.2e-12, "c2": 0.4e-12,
 }
 
 
@@ -172,6 +171,8 @@ def front_end_deck(header, netlist, vdd, charge=10e-15, start=2e-6, stop=FRONT_E
 # RUNS
 def ngspice(folder, decks):
     """Runs up to two decks at once; any failure, error line or short run raises."""
+    if len(decks) > 2:
+        raise ValueError(f"{len(decks)} decks at once; the bench runs two at most")
     folder = Path(folder)
     spiceinit(folder)
     running = []
@@ -308,6 +309,12 @@ def fit_static(levels, core_mv, model_mv, params, vdd):
     return fitted
 
 
+def fit_front_end(params, gain, peaking, model_gain, model_peaking):
+    """Scales the shaper's time constants by the peaking ratio and Cf by the gain ratio."""
+    scale = peaking / model_peaking
+    return {"c1": params["c1"] * scale, "c2": params["c2"] * scale, "cf": params["cf"] * model_gain / gain}
+
+
 def best_gm(core_response, responses, grid_gm):
     """Transconductance whose ramp response is nearest the core's, refined by a parabola in log(gm)."""
     errors = np.array([np.sqrt(np.mean((response - core_response) ** 2)) for response in responses])
@@ -407,8 +414,7 @@ def bench(folder, header, netlist, vdd, transistors=True):
             for gm_index in range(len(GRID_GM)):
                 grid_responses[cap_index][gm_index].append(
                     ramp_lag(waves, ramp, f"n{cap_index * len(GRID_GM) + gm_index}#hold", check=False))
-    loop, loop_rms, level_gm = fit_loop(core_responses, grid_responses, GRID_GM, GRID_VG_CAP,
-                                        nmos_share(levels, params))
+    loop, loop_rms, _ = fit_loop(core_responses, grid_responses, GRID_GM, GRID_VG_CAP, nmos_share(levels, params))
     params.update(loop)
     low, high = levels.index(min(levels)), levels.index(max(levels))
     figures["write_pole_mhz_low"] = 1e-6 * ramp_pole(core_responses[low], fit[low])
@@ -417,7 +423,7 @@ def bench(folder, header, netlist, vdd, transistors=True):
     figures["gm_high_us"] = 1e6 * params["gm_high"]
     figures["gm_cross_us"] = 1e6 * params["gm_cross"]
     figures["mirror_gate_cap_ff"] = 1e15 * params["vg_cap"]
-    figures["step_fit_rms_pct"] = 100 * loop_rms
+    figures["ramp_fit_rms_pct"] = 100 * loop_rms
 
     # droop and READ settling from the written levels
     slopes = {capture.peak: droop(core_fit, capture) for capture in fit if capture.hold_read > 0}
@@ -427,15 +433,18 @@ def bench(folder, header, netlist, vdd, transistors=True):
     figures["droop_v_per_ms_high"] = 1e-3 * params["droop_high"]
     figures["read_settle_ns"] = 1e9 * max(read_settle(core_fit, capture) for capture in fit)
 
-    # offset, A0 and pedestal: the model on the written levels, corrected from its difference to the core
+    # offset, A0 and pedestal: the model on the written levels, corrected from its difference to the core;
+    # its front end runs beside them and is scaled to the gain and peaking of the transistors
     for iteration in range(FIT_ITERATIONS):
         params.update(fit_offset(levels, core_read_mv, params["ota_gain"], 0.5 * vdd))
         name = f"model_fit{iteration}"
-        ngspice(folder, [(name, model_deck("model, written levels", fit, header, vdd, params, f"{name}.dat"),
-                          stop_time(fit))])
-        model_rows = capture_rows(complete(read(folder / f"{name}.dat"), stop_time(fit)), fit, hold="nch#hold")
+        ngspice(folder, [(name, model_deck("model, written levels", fit, header, vdd, params, f"{name}.dat",
+                                           charge=(CHARGE_START, 10e-15)), stop_time(fit))])
+        model_waves = complete(read(folder / f"{name}.dat"), stop_time(fit))
+        model_rows = capture_rows(model_waves, fit, hold="nch#hold")
         params = fit_static(levels, [row["err_out_mv"] for row in core_rows],
                             [row["err_out_mv"] for row in model_rows], params, vdd)
+        params.update(fit_front_end(params, gain, peaking, *front_end(model_waves, CHARGE_START, node="shaper")))
     figures["ota_gain"] = params["ota_gain"]
     figures["pedestal_mv"] = -1e3 * params["pedestal_cap"] * vdd / HOLD_CAP
     figures["offset_low_mv"] = 1e3 * params["offset_low"]

@@ -58,15 +58,24 @@ def sweep_levels():
     return [SWEEP_LOW + SWEEP_STEP * index for index in range(count)]
 
 
+def alternate(levels):
+    """Largest, smallest, next largest and so on, so that each capture follows one from the far end of the range."""
+    ordered = sorted(levels)
+    result = []
+    while ordered:
+        result.append(ordered.pop())
+        if ordered:
+            result.append(ordered.pop(0))
+    return result
+
+
 def amplitude_sweep(corner, folder, parts=2):
     """Held error of CR-RC pulses on the model's bench, each level one capture, in parts run side by side."""
     levels = sweep_levels()
     shares = [levels[index::parts] for index in range(parts)]
     decks, schedules = [], []
     for index, share in enumerate(shares):
-        # large and small peaks alternate, so each capture follows a reset from the far end of the range
-        order = [level for pair in zip(share[::2], share[::-1][::2]) for level in pair][:len(share)]
-        captures = st.schedule([st.Capture("pulse", level) for level in order])
+        captures = st.schedule([st.Capture("pulse", level) for level in alternate(share)])
         schedules.append(captures)
         name = f"sweep{index}"
         decks.append((name, model.model_deck(f"amplitude sweep, part {index + 1}", captures, corner.header,

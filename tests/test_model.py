@@ -154,3 +154,12 @@ def test_capture_rows_without_adc_fails():
     time = np.arange(0, capture.reset, 5e-9)
     with pytest.raises(MeasureError, match="adc"):
         model.capture_rows(waves(time, **{"in": time * 0, "xdut.hold": time * 0}), [capture])
+
+
+def test_front_end_fit_scales_the_right_way():
+    params = {"c1": 2.2e-12, "c2": 0.44e-12, "cf": 200e-15}
+    # the model peaks late and gives too little gain: shorter time constants and a smaller Cf
+    fitted = model.fit_front_end(params, gain=10.0, peaking=1.0, model_gain=9.5, model_peaking=1.05)
+    assert fitted["c1"] == pytest.approx(2.2e-12 / 1.05)
+    assert fitted["c2"] == pytest.approx(0.44e-12 / 1.05)
+    assert fitted["cf"] == pytest.approx(190e-15)

@@ -60,3 +60,11 @@ def test_train_capture_error_and_sign(error):
 def test_train_capture_without_sample_fails():
     with pytest.raises(MeasureError, match="never opened"):
         sweep.train_captures(train_waves(sampled=False), [11e-6])
+
+
+@pytest.mark.parametrize("count", [4, 5])
+def test_alternate_keeps_every_level_once(count):
+    levels = [0.4 + 0.1 * index for index in range(count)]
+    order = sweep.alternate(levels)
+    assert sorted(order) == sorted(levels)
+    assert order[0] == max(levels) and order[1] == min(levels)
