@@ -1,5 +1,4 @@
-// kispdh channel: charge amplifier, CR-RC shaper, two-phase peak detect and hold, peak comparator.
-// Continuous time only. Switches are conductances driven by their 3.3 V control voltages.
+// Continuous-time model of the kispdh channel, with its parameters fitted by kispdh/model.py.
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -40,7 +39,7 @@ module kispdh_channel(vdd, vss, det, csa_out, shaper_out, csa_reset, baseline,
     parameter real gm_cross = 0;                        // S, extra transconductance where both pairs conduct
     parameter real ota_gain = 2000 from (1:inf);        // open-loop gain, Eq. (4)
     parameter real ota_imax = 40e-6 from (0:inf);       // A, output current limit
-    parameter real ota_cout = 1e-12 from (0:inf);       // F, output node with compensation
+    parameter real ota_cout = 30e-15 from (0:inf);      // F, output node
     parameter real offset_low = 0;                      // V, input offset on the PMOS pair, low common mode
     parameter real offset_high = 0;                     // V, input offset on the NMOS pair, high common mode
     parameter real pair_cross = 1.5;                    // V, common mode of the crossover between the pairs
@@ -80,7 +79,8 @@ module kispdh_channel(vdd, vss, det, csa_out, shaper_out, csa_reset, baseline,
         ut = $vt;
         supply = V(vdd, vss);
 
-        // switch conductances
+        // SWITCHES
+        // Each is a conductance of its 3.3 V control voltage, so no event function is needed.
         g_reset = switch_g(V(csa_reset, vss), switch_vth, switch_vwidth, switch_ron, switch_roff);
         g_baseline = switch_g(V(baseline, vss), switch_vth, switch_vwidth, switch_ron, switch_roff);
         g1 = switch_g(V(s1, vss), switch_vth, switch_vwidth, switch_ron, switch_roff);
