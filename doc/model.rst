@@ -194,9 +194,10 @@ recorded on the way, each at ss_cold with the runs of the same day:
 - written levels reached through a raised-cosine bump, with gm matched to the bump's held error: 1.08 mV, but the
   bump's lag went into the static fit and pushed A0 to its limit of 1e6, so it was not kept.
 - the same with a slow final rise after the bump, which keeps the static fit clean: 1.86 mV.
-- scratch runs of the kept fit with a class-AB drive that grows as sinh past a set input, and with a delayed tail
-  current handover between the pairs, moved the large peaks towards the core but not the crossover; neither is in
-  the model, because no fit run sets their parameters yet.
+- scratch runs of the kept fit with a class-AB drive that grows as sinh past a set input moved the large peaks
+  towards the core but not the crossover. A delayed handover of the tail current between the pairs (300 ns) moved
+  both, but overshot the core by 1 mV at 2.16 V. Neither is in the model, because no fit run sets its parameter
+  yet.
 
 The front end has no charge loss into the detector beyond what its finite CSA gain gives, no noise, and no
 power-down. The comparator has no delay beyond its 20 ns state time constant.
