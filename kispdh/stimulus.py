@@ -15,12 +15,16 @@ RESET_ENTRY = 36
 @dataclasses.dataclass
 class Capture:
     """One ARMED, WRITE, READ and RESET round of the core with its input shape."""
-    kind: str                 # pulse (CR-RC), plateau (written DC level) or ramp (plateau, then a ramp to the peak)
+    kind: str                 # pulse (CR-RC) or ramp (written level: rise, plateau, then a WRITE ramp to the peak)
     peak: float               # input peak above ground, in V
     arm: float = 0.0
     step: float = 0.0         # height of the ramp
     duration: float = EDGE    # time of the ramp
     hold_read: float = 0.0    # extra READ time before the sample switch opens, for droop
+
+    def __post_init__(self):
+        if self.kind not in ("pulse", "ramp"):
+            raise ValueError(f"unknown capture kind {self.kind!r}")
 
     @property
     def start(self):
@@ -30,8 +34,6 @@ class Capture:
     def read(self):
         if self.kind == "pulse":
             return self.start + TAU + 0.5e-6
-        if self.kind == "plateau":
-            return self.start + 2.5e-6
         return self.start + 3.0e-6
 
     @property
@@ -64,11 +66,9 @@ class Capture:
         rise = f"min(max(time-{self.start:.6e},0)/1e-6,1)"
         fall_start = self.read - 0.5e-6
         fall = f"min(max(time-{fall_start:.6e},0)/0.5e-6,1)"
-        terms = f"{height:.6f}*0.5*(1-cos(3.14159265*{rise}))*0.5*(1+cos(3.14159265*{fall}))"
-        if self.kind == "ramp":
-            edge = f"min(max(time-{self.step_time:.6e},0)/{self.duration:.4e},1)"
-            terms += f"+{self.step:.6f}*{edge}*0.5*(1+cos(3.14159265*{fall}))"
-        return terms
+        edge = f"min(max(time-{self.step_time:.6e},0)/{self.duration:.4e},1)"
+        return (f"({height:.6f}*0.5*(1-cos(3.14159265*{rise}))+{self.step:.6f}*{edge})"
+                f"*0.5*(1+cos(3.14159265*{fall}))")
 
 
 def schedule(captures, reset_cycles=96, start=1e-6):
