@@ -192,6 +192,19 @@ def train_deck(corner, times, peaks, stop, waves):
     return "\n".join(lines) + "\n"
 
 
+def completed_peak(time, shaper, start, end, fall=1e-3):
+    """Largest shaper value in the window that the input later fell below by fall.
+
+    A pulse still rising when READ opens S2 is not what the hold captured, so its edge does not count."""
+    inside = (time >= start) & (time <= end)
+    values = shaper[inside]
+    if values.size < 2:
+        raise MeasureError(f"no samples between {start:.4g} and {end:.4g} s")
+    later_minimum = np.minimum.accumulate(values[::-1])[::-1]
+    completed = values[later_minimum <= values - fall]
+    return float(completed.max() if completed.size else values.max())
+
+
 def train_captures(waves, times):
     """Every presented value against the shaper peak that its capture window held, and the events lost."""
     time = waves.time
@@ -205,7 +218,7 @@ def train_captures(waves, times):
         falls = [fall for fall in ev.crossings(time, waves["xmcu.sample"], SWITCH_LEVEL, "fall") if start < fall <= end]
         if not falls:
             raise MeasureError(f"the ADC switch never opened while valid was high from {start * 1e6:.3f} us")
-        peak = ev.maximum(time, waves["shaper"], window[0], window[1])
+        peak = completed_peak(time, waves["shaper"], window[0], window[1])
         sampled = ev.value_at(time, waves["adc"], falls[-1])
         presented.append({"valid": start, "peak": peak, "sampled": sampled, "err_mv": 1e3 * (sampled - peak)})
     times = np.asarray(times)
@@ -247,17 +260,22 @@ def summary(sweep_rows, trains):
     errors = np.array([row["err_out_mv"] for row in sweep_rows])
     inl, slope, residual = integral_nonlinearity(peaks, sampled)
     presented = [value for train in trains for value in train["presented"]]
-    misses = [dict(value, rate_khz=train["rate_khz"]) for train in trains for value in train["presented"]
-              if abs(value["err_mv"]) > LIMIT_MV]
+    judged = [dict(value, rate_khz=train["rate_khz"]) for train in trains for value in train["presented"]
+              if value["peak"] <= SWEEP_HIGH]
+    misses = [value for value in judged if abs(value["err_mv"]) > LIMIT_MV]
+    over_range = [dict(value, rate_khz=train["rate_khz"]) for train in trains for value in train["presented"]
+                  if value["peak"] > SWEEP_HIGH]
     return {
         "sweep_points": len(sweep_rows),
         "sweep_error_min_mv": float(errors.min()), "sweep_error_max_mv": float(errors.max()),
         "inl_mv": inl, "gain": slope,
         "events": sum(train["events"] for train in trains),
         "presented": len(presented),
-        "train_error_min_mv": min((value["err_mv"] for value in presented), default=float("nan")),
-        "train_error_max_mv": max((value["err_mv"] for value in presented), default=float("nan")),
+        "train_error_min_mv": min((value["err_mv"] for value in judged), default=float("nan")),
+        "train_error_max_mv": max((value["err_mv"] for value in judged), default=float("nan")),
+        "judged": len(judged),
         "misses": misses,
+        "over_range": over_range,
         "rates": [{"rate_khz": train["rate_khz"], "events": train["events"], "armed_events": train["armed_events"],
                    "presented": len(train["presented"]),
                    "lost_pct": 100 * (1 - len(train["presented"]) / train["events"]) if train["events"] else float("nan"),
@@ -320,7 +338,14 @@ def write_rst(path, result, corner, command, date):
             f"- {miss['rate_khz']} kHz train, valid at {1e6 * miss['valid']:.3f} us: peak {miss['peak']:.4f} V, "
             f"presented {miss['sampled']:.4f} V, error {miss['err_mv']:.2f} mV" for miss in result["misses"])
     else:
-        miss_text = "No presented value was more than 8 mV from the peak it captured."
+        miss_text = "No presented value within the input range was more than 8 mV from the peak it captured."
+    over = result["over_range"]
+    if over:
+        miss_text += (f"\n\n{len(over)} captures were pile-ups whose shaper peak passed the {SWEEP_HIGH} V top of the "
+                      "input range. They are not judged, because the model's shaper has no output limit while its OTA "
+                      "output stops at vdd:\n\n" + "\n".join(
+                          f"- {value['rate_khz']} kHz train, valid at {1e6 * value['valid']:.3f} us: peak "
+                          f"{value['peak']:.3f} V, presented {value['sampled']:.4f} V" for value in over))
     figures = corner.figures
     cost = 1e3 * sum(rate["cpu_s"] for rate in result["rates"]) / sum(1e3 * rate["simulated_ms"]
                                                                       for rate in result["rates"])
@@ -361,7 +386,9 @@ Random pulse trains
 Detector pulses arrive as Poisson trains (seed fixed) with peaks uniform over {SWEEP_LOW} to {SWEEP_HIGH} V and
 run through the model's charge amplifier and shaper. The sequencer is the RTL in ngspice's d_cosim with Icarus, and
 the microcontroller of ``benches/mcu.spice`` samples each presented value and answers ``read_done``. Each value is
-compared with the largest shaper output of the armed window that it closed. An event counts as armed when it
+compared with the largest completed shaper peak of the armed window that it closed. A pulse still rising
+when READ opens S2 is not part of that capture, so its edge does not count; if the hold had followed it, the value
+would show as an error. An event counts as armed when it
 arrives while ``ready`` is high, and as lost when no value is presented for it (dead time, pile-up in TRACK, and
 pulses discarded next to a hold refresh).
 
@@ -381,8 +408,9 @@ carry a large statistical error.
      - CPU (s)
 {rate_rows}
 
-Over all trains, {result['presented']} of {result['events']} events were presented, with errors from
-{result['train_error_min_mv']:.2f} to {result['train_error_max_mv']:.2f} mV.
+Over all trains, {result['presented']} of {result['events']} events were presented. The {result['judged']} values
+whose captured peak lay within the input range were off by {result['train_error_min_mv']:.2f} to
+{result['train_error_max_mv']:.2f} mV.
 
 {miss_text}
 

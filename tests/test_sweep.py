@@ -68,3 +68,18 @@ def test_alternate_keeps_every_level_once(count):
     order = sweep.alternate(levels)
     assert sorted(order) == sorted(levels)
     assert order[0] == max(levels) and order[1] == min(levels)
+
+
+def test_completed_peak_ignores_an_edge_still_rising_at_read():
+    time = np.arange(0, 4e-6, 10e-9)
+    first = 1.2 * np.exp(-(((time - 1e-6) / 0.4e-6) ** 2))
+    second = np.where(time > 3.5e-6, 4e6 * (time - 3.5e-6), 0.0)
+    shaper = 0.25 + first + second
+    assert sweep.completed_peak(time, shaper, 0, 4e-6) == pytest.approx(1.45, abs=1e-3)
+    assert shaper[-1] > 1.45
+
+
+def test_completed_peak_takes_the_larger_of_two_pulses():
+    time = np.arange(0, 4e-6, 10e-9)
+    shaper = 0.25 + np.exp(-(((time - 1e-6) / 0.3e-6) ** 2)) + 1.5 * np.exp(-(((time - 2.5e-6) / 0.3e-6) ** 2))
+    assert sweep.completed_peak(time, shaper, 0, 4e-6) == pytest.approx(1.75, abs=2e-3)
