@@ -279,7 +279,8 @@ def summary(sweep_rows, trains):
         "rates": [{"rate_khz": train["rate_khz"], "events": train["events"], "armed_events": train["armed_events"],
                    "presented": len(train["presented"]),
                    "lost_pct": 100 * (1 - len(train["presented"]) / train["events"]) if train["events"] else float("nan"),
-                   "simulated_ms": 1e3 * train["stop"], "cpu_s": train["cpu_s"]} for train in trains],
+                   "simulated_ms": 1e3 * train["stop"], "cpu_s": train["cpu_s"],
+                   "values": train["presented"]} for train in trains],
         "residual_mv": [float(1e3 * value) for value in residual],
     }
 
@@ -305,9 +306,10 @@ def plots(sweep_rows, trains, result, folder):
     figure.savefig(folder / "sweep_amplitude.png")
     plt.close(figure)
 
-    errors = [value["err_mv"] for train in trains for value in train["presented"]]
+    errors = [value["err_mv"] for train in trains for value in train["presented"] if value["peak"] <= SWEEP_HIGH]
     figure, axes = plt.subplots(figsize=(5.5, 3.2), dpi=100)
     axes.hist(errors, bins=np.arange(-10, 10.01, 0.25))
+    axes.set_title(f"{len(errors)} values with the captured peak within {SWEEP_LOW} to {SWEEP_HIGH} V", fontsize=8)
     axes.axvline(LIMIT_MV, color="grey", linestyle=":")
     axes.axvline(-LIMIT_MV, color="grey", linestyle=":")
     axes.set_xlabel("presented value minus captured peak (mV)")
