@@ -179,6 +179,8 @@ core extracted, front end on the schematic:
 The CPU figure counts the bench's Python and every ngspice run it started (the two core runs take most of it), on
 a machine shared with other work.
 
+The long records that ``make sweep`` makes on the fitted model at tt are on the Model sweeps page.
+
 What the model leaves out
 -------------------------
 
