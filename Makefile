@@ -13,13 +13,14 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 SEQUENCER := build/kispdh_sequencer.vvp
+MODEL_OSDI := build/model/kispdh_channel.osdi
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlist layout pdh-layout pdh-pex pictures typ corners mc test check refresh-case datasheet enc-cdet flow logic clean
+.PHONY: all build netlist layout pdh-layout pdh-pex pictures typ corners mc test check refresh-case datasheet enc-cdet flow logic model sweep clean
 
 all: build
 
-build: netlist layout $(SEQUENCER)
+build: netlist layout $(SEQUENCER) $(MODEL_OSDI)
 
 # SCHEMATICS
 netlist: $(NETLISTS)
@@ -68,6 +69,11 @@ $(SEQUENCER): rtl/kispdh_sequencer.sv
 logic:
 	sh tb/run_logic.sh
 
+# VERILOG-A MODEL
+$(MODEL_OSDI): model/kispdh_channel.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
 # BENCHES
 typ: build
 	$(SIGNOFF) sim signoff/kispdh.toml channel --corner tt
@@ -114,6 +120,21 @@ FLOW_IMAGE := build/flow/reports/ihp-sg13g2/kispdh_sequencer/base/final_routing.
 flow:
 	flow/run.sh
 	magick $(FLOW_IMAGE) -resize 480x480 -colors 32 -strip -depth 8 doc/sequencer_routed.png
+
+# MODEL AND SWEEPS
+# The fit of each corner is kept under build/model, because the next signoff sim replaces its run folder.
+MODEL_CORNERS := tt ss_cold ff_hot
+# events per train at 1, 10, 30 and 100 kHz, cut to about 20 minutes of two cores
+SWEEP_EVENTS ?= 12 80 240 800
+
+model: build
+	@status=0; for corner in $(MODEL_CORNERS); do \
+	  $(SIGNOFF) sim signoff/kispdh.toml model --corner $$corner || status=1; \
+	  $(PYTHON) -m kispdh.model collect $$corner || status=1; \
+	done; exit $$status
+
+sweep: build
+	$(PYTHON) -m kispdh.sweep --corner tt --rates 1 10 30 100 --events $(SWEEP_EVENTS)
 
 # CHECKS
 test:
