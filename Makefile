@@ -15,6 +15,8 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 SEQUENCER := build/kispdh_sequencer.vvp
 MODEL_OSDI := build/model/kispdh_channel.osdi
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# the datasheet and the sweeps plot with matplotlib, which CI does not need
+PLOTTING = @$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 
 .PHONY: all build netlist layout pdh-layout pdh-pex pictures typ corners mc test check refresh-case datasheet enc-cdet flow logic model sweep clean
 
@@ -98,7 +100,7 @@ refresh-case: build
 # doc/datasheet.md is built from the record in doc/records. RESULTS and RUN record a sign-off run's folder first,
 # for example RESULTS=build/signoff/kispdh RUN="signoff run signoff/kispdh.toml on commit 1234abc, 2026-12-21".
 datasheet: build/tb/timing.txt
-	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PLOTTING)
 	$(PYTHON) -m kispdh.datasheet $(if $(RESULTS),--results $(RESULTS) --run "$(RUN)") $(if $(ENC),--enc $(ENC))
 
 build/tb/timing.txt: rtl/kispdh_sequencer.sv tb/kispdh_sequencer_timing.sv
@@ -124,8 +126,8 @@ flow:
 # MODEL AND SWEEPS
 # The fit of each corner is kept under build/model, because the next signoff sim replaces its run folder.
 MODEL_CORNERS := tt ss_cold ff_hot
-# events per train at 1, 10, 30 and 100 kHz, cut to about 20 minutes of two cores
-SWEEP_EVENTS ?= 12 80 240 800
+# events per train at 1, 10, 30 and 100 kHz, each train 20 ms long
+SWEEP_EVENTS ?= 20 200 600 2000
 
 model: build
 	@status=0; for corner in $(MODEL_CORNERS); do \
@@ -134,6 +136,7 @@ model: build
 	done; exit $$status
 
 sweep: build
+	$(PLOTTING)
 	$(PYTHON) -m kispdh.sweep --corner tt --rates 1 10 30 100 --events $(SWEEP_EVENTS)
 
 # CHECKS

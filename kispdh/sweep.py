@@ -394,9 +394,8 @@ would show as an error. An event counts as armed when it
 arrives while ``ready`` is high, and as lost when no value is presented for it (dead time, pile-up in TRACK, and
 pulses discarded next to a hold refresh).
 
-The event counts are cut to what about 20 minutes of two cores allow, because a model run with the co-simulated
-sequencer took {cost:.0f} ms of CPU per simulated microsecond. Low rates therefore have few events, and their losses
-carry a large statistical error.
+Every train lasts about 20 ms, because a model run with the co-simulated sequencer took {cost:.0f} ms of CPU per
+simulated microsecond. Low rates therefore have few events, and their losses carry a large statistical error.
 
 .. list-table::
    :header-rows: 1
@@ -426,7 +425,7 @@ whose captured peak lay within the input range were off by {result['train_error_
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kispdh.sweep")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--events", type=int, nargs="+", default=[12, 80, 240, 800],
+    parser.add_argument("--events", type=int, nargs="+", default=[20, 200, 600, 2000],
                         help="events per rate, in the order of --rates")
     parser.add_argument("--rates", type=int, nargs="+", default=RATES_KHZ)
     parser.add_argument("--seed", type=int, default=1)
