@@ -17,7 +17,9 @@ FIGURE = re.compile(r"^\s*(\w+) = (\S+)\s*$")
 
 # figures printed by benches that no row judges, kept for the datasheet
 EXTRA_FIGURES = {
-    "model": ["gain_mv_per_fc", "peaking_us", "write_pole_mhz", "droop_v_per_ms_low", "droop_v_per_ms_high"],
+    "model": ["gain_mv_per_fc", "peaking_us", "write_pole_mhz_low", "write_pole_mhz_high", "ota_gain",
+              "offset_low_mv", "offset_high_mv", "pedestal_mv", "droop_v_per_ms_low", "droop_v_per_ms_high",
+              "read_settle_ns"],
     "flow": ["logic_power_uw", "logic_power_slow_uw", "logic_power_fast_uw", "cell_count", "cell_area_um2", "die_area_um2"],
     "enc": ["charge_gain_mv_per_fc", "peaking_us"],
 }
@@ -106,7 +108,7 @@ def bench_figures(results):
     spec = Path(results) / "spec"
     for bench, names in EXTRA_FIGURES.items():
         for run in sorted(path for path in (spec / bench).glob("*") if path.is_dir() and "_sample_" not in path.name):
-            for log in ("run.log", "post.log"):
+            for log in ("run.log", "post.log", "command.log"):
                 path = run / log
                 if not path.is_file():
                     continue
@@ -265,9 +267,11 @@ def plot_held_error(plt, spec, made):
     figure, axes = plt.subplots(figsize=(5.2, 3.0))
     for run in runs:
         rows = list(csv.DictReader((run / "agreement.csv").read_text().splitlines()))
-        amplitude = [float(row["amplitude_v"]) for row in rows]
-        line, = axes.plot(amplitude, [float(row["core_err_mv"]) for row in rows], "o", label=f"extracted core, {run.name}")
-        axes.plot(amplitude, [float(row["model_err_mv"]) for row in rows], "-", color=line.get_color(),
+        rows.sort(key=lambda row: float(row["peak_v"]))
+        amplitude = [float(row["peak_v"]) for row in rows]
+        line, = axes.plot(amplitude, [float(row["core_err_out_mv"]) for row in rows], "o",
+                          label=f"extracted core, {run.name}")
+        axes.plot(amplitude, [float(row["model_err_out_mv"]) for row in rows], "-", color=line.get_color(),
                   label=f"model, {run.name}")
     axes.axhspan(-8, 8, color="0.93", zorder=0)
     axes.set_xlabel("shaper peak (V)")
