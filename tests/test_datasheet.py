@@ -87,3 +87,18 @@ def test_timing_table_garbled_fails(tmp_path):
     table.write_text("time_ns enable state\n62.5 0 0\n125.0 x 1\nfoo.sv:48: $finish called at 125000 (1ps)\n")
     with pytest.raises(MeasureError, match="not a number"):
         datasheet.plot_timing(None, table, [])
+
+
+def test_bench_figures_read_command_logs(tmp_path):
+    run = tmp_path / "spec" / "model" / "ss_cold"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text("fit done\ngain_mv_per_fc = 9.18\nagree_mv = 1.52\n")
+    assert datasheet.bench_figures(tmp_path) == [("model", "ss_cold", "gain_mv_per_fc", 9.18)]
+
+
+def test_bench_figures_garbled_fail(tmp_path):
+    run = tmp_path / "spec" / "flow" / "tt"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text("logic_power_uw = inf\n")
+    with pytest.raises(MeasureError):
+        datasheet.bench_figures(tmp_path)
