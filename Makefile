@@ -135,7 +135,12 @@ model: build
 	  $(PYTHON) -m kispdh.model collect $$corner || status=1; \
 	done; exit $$status
 
-sweep: build
+# a fresh tree fits tt first; make model renews every fit
+build/model/%/model_params.json: | build
+	$(SIGNOFF) sim signoff/kispdh.toml model --corner $*
+	$(PYTHON) -m kispdh.model collect $*
+
+sweep: build/model/tt/model_params.json
 	$(PLOTTING)
 	$(PYTHON) -m kispdh.sweep --corner tt --rates 1 10 30 100 --events $(SWEEP_EVENTS)
 

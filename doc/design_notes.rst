@@ -1415,7 +1415,7 @@ The estimate starts from the CPU that each bench took in the clean-clone CI run 
 each run's log, summed over its runs, 240 core-minutes; the supply and sequence benches print no account and are
 estimated from their time points at the test bench's cost a point). Each bench is scaled by the change of its
 Newton iterations (measured at tt, and at ss_cold where it was run) and by 0.9 a iteration for the level
-shifter, except the start-up bench, which has none. The planted faults are not built yet and are not counted.
+shifter, except the start-up bench, which has none. The planted faults are not counted.
 
 .. list-table::
    :header-rows: 1
