@@ -109,13 +109,17 @@ def poisson_train(rate, count, seed, start=START):
     return times, peaks
 
 
-def detector_pwl(times, charges):
-    points = ["0 0"]
+def detector_pwl(times, charges, edge=1e-9):
+    """Rectangular detector currents with 1 ns edges, summed where two arrivals overlap."""
+    times, charges = np.asarray(times, dtype=float), np.asarray(charges, dtype=float)
+    starts = np.concatenate([times, times + edge, times + PULSE_WIDTH, times + PULSE_WIDTH + edge])
+    breaks = np.unique(np.concatenate([[0.0], starts]))
+    current = np.zeros_like(breaks)
     for time, charge in zip(times, charges):
-        current = charge / PULSE_WIDTH
-        points.append(f"{time:.9e} 0 {time + 1e-9:.9e} {current:.6e} {time + PULSE_WIDTH:.9e} {current:.6e} "
-                      f"{time + PULSE_WIDTH + 1e-9:.9e} 0")
-    return " ".join(points)
+        level = charge / PULSE_WIDTH
+        corners = [time, time + edge, time + PULSE_WIDTH, time + PULSE_WIDTH + edge]
+        current += np.interp(breaks, corners, [0.0, level, level, 0.0], left=0.0, right=0.0)
+    return " ".join(f"{time:.9e} {value:.6e}" for time, value in zip(breaks, current))
 
 
 def train_deck(corner, times, peaks, stop, waves):

@@ -83,3 +83,19 @@ def test_completed_peak_takes_the_larger_of_two_pulses():
     time = np.arange(0, 4e-6, 10e-9)
     shaper = 0.25 + np.exp(-(((time - 1e-6) / 0.3e-6) ** 2)) + 1.5 * np.exp(-(((time - 2.5e-6) / 0.3e-6) ** 2))
     assert sweep.completed_peak(time, shaper, 0, 4e-6) == pytest.approx(1.75, abs=2e-3)
+
+
+def test_overlapping_detector_pulses_add_and_keep_time_increasing():
+    from kispdh.sweep import PULSE_WIDTH, detector_pwl
+    charge = 100e-15
+    words = detector_pwl([1e-6, 1e-6 + 5e-9, 3e-6], [charge, 2 * charge, charge]).split()
+    times = [float(word) for word in words[0::2]]
+    currents = [float(word) for word in words[1::2]]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    level = charge / PULSE_WIDTH
+    assert max(currents) == pytest.approx(3 * level)
+    assert currents[times.index(min(t for t in times if t >= 1e-6 + 1e-9))] == pytest.approx(level)
+    assert currents[-1] == 0
+    # the charge of every pulse is kept
+    area = sum((t2 - t1) * (c1 + c2) / 2 for t1, t2, c1, c2 in zip(times, times[1:], currents, currents[1:]))
+    assert area == pytest.approx(4 * charge, rel=1e-3)
