@@ -383,3 +383,13 @@ Model copies shared one VBL leg
 The loop fit runs many copies of the model side by side. With one VBL leg for all of them, every RESET dumped up to
 44 hold capacitors into it and the next captures started from a wrong level. Each grid run now holds a single WRITE
 ramp and ends before READ, so no hold is reset during the run.
+
+Edge catcher unknown with reset held from time zero
+---------------------------------------------------
+
+The datasheet's timing stimulus (tb/kispdh_sequencer_timing.sv, Icarus, 2026-12-21) held ``rst_n`` and ``enable``
+low from time zero, and ``valid`` and S4 were unknown for one cycle in the first READ. The toggle of the comparator
+edge catcher is clocked only by the comparator, so while the reset is held it sees no clock, and in simulation its
+asynchronous reset acts only on a falling edge, which a level set at time zero does not give. In silicon the held
+reset clears it. The stimulus now asserts the reset after time zero, as the reset test already does (inputs
+unknown at power-up, reset asserted at 100 ns), and the table has no unknown value. The RTL is unchanged.

@@ -5,7 +5,7 @@ module kispdh_sequencer_timing;
 
     localparam real PERIOD_NS = 62.5;
 
-    logic clk = 1'b0, rst_n = 1'b0, enable = 1'b0, test = 1'b0, read_done = 1'b0, peak = 1'b0;
+    logic clk = 1'b0, rst_n = 1'b1, enable = 1'b1, test = 1'b0, read_done = 1'b0, peak = 1'b0;
     logic ready, valid, timeout, pd, csa_rst, bl, s1, s2, s3, s4, s5, s6, inj;
 
     kispdh_sequencer dut (.*);
@@ -32,7 +32,11 @@ module kispdh_sequencer_timing;
 
     initial begin
         $display("time_ns enable test peak read_done pd csa_rst bl s1 s2 s3 s4 s5 s6 inj ready valid timeout rst_n state");
-        #100.0 rst_n = 1'b1;
+        // Reset falls after time zero. The comparator's edge catcher sees no clock while reset is held, so in
+        // simulation only the falling edge of its asynchronous reset clears it.
+        #10.0 rst_n = 1'b0;
+        #10.0 enable = 1'b0;
+        #80.0 rst_n = 1'b1;
         #200.0 enable = 1'b1;
 
         // test request during wake, served at the first ARMED state
