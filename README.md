@@ -22,9 +22,11 @@ wake, arm, write, read, reset, refresh, test injection and a time-out, and the c
 Every channel bench simulates the peak-detect core extracted from its layout (capacitance only) and the other
 cells from their schematics, so held error, droop and every other channel figure below are on the extracted core.
 The core-alone row is the drawn core in its own configuration. The figures are from the last full `signoff run` of
-both configurations, the one that `.ci/run` made on a clean clone of commit 0eaf479 on 2026-12-21:
-signoff/kispdh.toml ended `SIGNOFF OPEN` with every row met and only the unbuilt rows of signoff/pending open, and
-signoff/pdh_core.toml ended `SIGNOFF PASS` (DRC, LVS, extraction, the core bench and the planted layout fault).
+both configurations, the one that `.ci/run` made on a clean clone of commit eed6c0d on 2026-12-21. Both ended
+`SIGNOFF PASS`: signoff/kispdh.toml with every one of its 34 rows, its goal and its three planted faults, and
+signoff/pdh_core.toml with DRC, LVS, extraction, the core bench and the planted layout fault. The model row compares
+the Verilog-A model with the extracted core, the logic rows come from RTL in Icarus, and the flow rows from the
+routed sequencer. doc/datasheet.md gathers the same run with minimum, typical and maximum values and plots.
 Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, passives wcs) and ff_hot (3.6 V, 85 C, passives bcs).
 Mismatch figures are 16 fixed-seed samples at tt. The margin is the distance from the worst figure to the limit,
 in the row's unit. The last column names the bench.
@@ -33,14 +35,14 @@ in the row's unit. The last column names the bench.
 |---|---|---|---|---|---|
 | function (good events of 3, spurious captures counted against) | at least 3 | 3 | 3 at every corner | 0 events | channel |
 | held-peak error, output minus shaper peak, 0.4 to 2.6 V | within 8 mV | -1.13 to +0.38 mV | -1.37 mV, ff_hot | 6.63 mV | peak |
-| held-peak error over mismatch | within 8 mV | -1.55 to +1.45 mV | -1.55 mV, sample 10 | 6.45 mV | peak |
+| held-peak error over mismatch | within 8 mV | -1.61 to +1.44 mV | -1.61 mV, sample 2 | 6.39 mV | peak |
 | held-peak error of the core alone, 2.6 V and 0.4 V peaks | within 8 mV | -2.09 to +0.53 mV | -3.66 mV, ss_cold | 4.34 mV | core |
 | droop at 85 C, 0.4 V and 2.6 V holds | within 0.1 V/ms | -0.0023 to +0.0006 V/ms | +0.0024 V/ms, ff_hot | 0.098 V/ms | droop |
 | wake-up, power-down release to a held pulse | at most 20 us | 9.31 us | 9.44 us, ss_cold | 10.56 us | wake |
 | wake-up (stretch) | at most 10 us | 9.31 us | 9.44 us, ss_cold | 0.56 us | wake |
 | ENC with a 10 pF detector, from .noise | at most 800 e rms | 376 e | 420 e, ff_hot | 380 e | enc |
 | test-mode held output | within 4% of tt | 2.2723 V | 2.2500 V, ff_hot (0.98%) | 3.02 points | test |
-| test-mode held output over mismatch | within 4% of tt | 2.2680 to 2.2898 V | 2.2898 V, sample 6 (0.77%) | 3.23 points | test |
+| test-mode held output over mismatch | within 4% of tt | 2.2618 to 2.2810 V | 2.2618 V, sample 1 (0.46%) | 3.54 points | test |
 | active power, both supplies | at most 2 mW | 1.218 mW | | 0.782 mW | power |
 | powered-down current at 85 C (stretch) | at most 1 uA | 0.008 uA | 0.017 uA, ff_hot | 0.983 uA | power |
 | CSA phase margin, 10 pF detector | at least 45 deg | 72.1 deg | 68.6 deg, ss_cold | 23.6 deg | stability |
@@ -58,10 +60,26 @@ in the row's unit. The last column names the bench.
 | 10 mV vdd step 0.5 us into READ: output move | within 1 mV | -0.26 mV | -0.32 mV, ff_hot | 0.68 mV | supply |
 | 10 mV vss step 1.0 us into READ: output move | within 1 mV | -0.71 mV | -0.74 mV, ff_hot | 0.26 mV | supply |
 | 100 mV vdd ramp over 1 us in READ: output minus shaper peak | within 8 mV | +2.66 mV | -3.49 mV, ff_hot | 4.51 mV | supply |
+| Verilog-A model against the extracted core, held error over six peaks from 0.4 to 2.6 V | within 2 mV | 0.64 mV | 1.52 mV, ss_cold | 0.48 mV | model |
+| failures of the sequencer's self-checking testbench | none | 0 | RTL | 0 | logic |
+| sequencer outputs unknown after reset | none | 0 | RTL | 0 | logic |
+| sequencer setup slack at 16 MHz, 5% derate | at least 0 | | 35.74 ns, slow | 35.74 ns | flow |
+| sequencer hold slack, 5% derate | at least 0 | | 0.117 ns, fast | 0.117 ns | flow |
+| violations after detailed routing | none | | 0 | 0 | flow |
 
 The drawn core is 301.4 um by 122.0 um (36762 um2) with 953 fF of extracted wiring, and passes the kit's DRC and
-LVS (Design notes, Peak-detect core layout). Both planted faults are caught in the same run: a CSA input device
-drawn ten times too long fails the ENC row, and an input-pair half wired to the wrong side in the layout fails LVS.
+LVS (Design notes, Peak-detect core layout). The four planted faults are caught in the same run:
+
+| fault | slip | caught by |
+|---|---|---|
+| csa_input_length | the CSA input device drawn 4 um long instead of 0.4 um | ENC, 734 to 1107 e against 800 |
+| csa_sink_units | the CSA's current sink drawn as 9 units of its reference instead of 39 | CSA charge loss, 3.37 to 7.42% against 3% |
+| sequencer_read_follow | S3 closes on the same READ edge that opens S1, so the follower loop makes before the shaper input breaks | sequencer testbench, 282 failures |
+| pdh_core_pair_drain | one drain of the NMOS input pair's inn half on the wrong net in the layout | LVS |
+
+The sink slip moves a figure of the model: at tt the model bench fits a charge gain of 9.46 mV/fC and a peaking
+time of 1.11 us with it, against 10.10 mV/fC and 1.03 us without (`signoff sim signoff/kispdh.toml model --corner
+tt` on a copy with the patch applied, 2026-12-21).
 
 The test-mode spread is the largest departure from the tt value over corners and mismatch, against the 4% of the
 specification. The hold-node error, which carries the OTA offset, spans -14.0 to +17.2 mV over the 31 samples of
@@ -79,8 +97,15 @@ need shorter WAKE or SETTLE states, which the bias start-up and the baseline set
 Each block's shortest bench was also run at the crossings of the ranges (slow and hot, fast and hot at 3.0 V,
 passives against transistors both ways), outside CI, and every figure was met (Design notes, Crossings). Those
 runs were on the schematic core and have not been repeated on the drawn one.
-The model, the sequencer's own benches and flow, the planted circuit fault that moves a figure of the model and
-the planted logic fault are not built yet, and signoff/pending lists them with the plan figures that are missed.
+The Verilog-A model (model/kispdh_channel.va) is fitted at each corner from block runs of the extracted core and
+the front end that the model bench makes itself, and is then judged on other pulses than it was fitted to
+(Channel model). On it, `make sweep` recorded 221 peaks from 0.4 to 2.6 V and Poisson trains at 1 to 100 kHz
+through the RTL sequencer (Model sweeps). The sequencer's testbench compares the RTL with a cycle model of the
+state table around a behavioural channel, and found a pile-up whose comparator pulse fell between two clock edges
+at READ entry, which the sequencer now catches (Sequencer testbench; Design failures). The sequencer routes through
+the stock flow at 278 cells with 66 uW at 16 MHz and typical conditions (Sequencer layout flow).
+signoff/pending keeps two plan figures that are missed, each with its attempts: the CI simulation time and the PDH
+OTA's gain at the top of its output range.
 
 ## Macro ports
 
@@ -106,21 +131,26 @@ returns is amplified by Cdet/Cf into the CSA output. The ADC samples `out` again
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf cells as xschem schematics, netlisted into build/xschem/ by the build |
+| xschem/ | leaf cells as wired xschem schematics, netlisted into build/xschem/ by the build |
 | layout/ | the peak-detect core's layout as one Magic script, the step that completes its GDS, and the picture's generator |
 | spice/ | the channel above the leaf cells, hand-written SPICE, with the sequencer in ngspice's d_cosim |
 | rtl/ | the sequencer in synthesisable SystemVerilog |
+| tb/ | the sequencer's self-checking testbench around a behavioural channel, its reset test, their runner, and the stimulus of the datasheet's timing diagram |
+| flow/ | the script, configuration and constraints that take the sequencer through OpenROAD-flow-scripts on ihp-sg13g2 |
+| model/ | the Verilog-A model of the channel, compiled by OpenVAF |
 | benches/ | ngspice decks, one per bench, and the microcontroller side they share |
-| kispdh/ | Python measurement code that the benches call after each run |
+| kispdh/ | Python measurement code that the benches call after each run, the model's fit and bench, the model sweeps, the flow's figures and the datasheet's generator with its template |
 | tests/ | pytest cases for the measurement code, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations of the channel (kispdh.toml) and of the drawn core alone (pdh_core.toml), the copies of the locked limits, and the pending list |
-| doc/ | design notes, the review table, the design failures met on the way, and pictures of the core's schematic and layout |
+| doc/ | the datasheet (generated, with its record of the sign-off run in doc/records/), design notes, the review table, the design failures met on the way, the pages of the model, its sweeps, the sequencer's testbench and its flow, and their pictures |
 
 ## Building and testing
 
-The build needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, xschem, Magic, Python 3 with NumPy, pytest
-and KLayout's Python module, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool that judges
-every row. Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
+The build needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, xschem, Magic, OpenVAF, Yosys with
+read_slang built in, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), Python 3 with
+NumPy, pytest and KLayout's Python module, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool
+that judges every row. `make sweep` and `make datasheet` also plot with matplotlib, which they install when it is
+missing; CI does not need it. Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
 signoff/pending.
 
 | command | what it does |
@@ -133,9 +163,20 @@ signoff/pending.
 | `make pdh-layout` | draws the peak-detect core into build/gds/ and runs sign-off's DRC and LVS on it |
 | `make pdh-pex` | extracts the drawn core (capacitance only) and reruns every channel bench with it |
 | `make pictures` | redraws the PNGs of the core's schematic and layout in doc/ |
+| `make model` | fits the Verilog-A model at tt, ss_cold and ff_hot from block runs of the extracted core and front end, prints each corner's parameters and its agreement with the core, and keeps the fits in build/model/ |
+| `make sweep` | runs the fitted model at tt: the amplitude sweep from 0.4 to 2.6 V in 10 mV steps and Poisson pulse trains at 1 to 100 kHz through the RTL sequencer, recorded in doc/sweep.rst (needs `make model` first) |
+| `make logic` | the sequencer's self-checking testbench and reset test in Icarus |
+| `make flow` | the sequencer through OpenROAD-flow-scripts, with its slack, routing and power figures, and the picture of the routed block |
+| `make datasheet` | builds doc/datasheet.md from the record in doc/records/; `RESULTS=build/signoff/kispdh RUN="..."` records a sign-off run first and redraws its plots |
+| `make enc-cdet` | ENC at tt over a detector of 2 to 40 pF, and the datasheet's plot of it |
 
-`.ci/run` installs what is missing and calls `make check`. The last clean-clone run (commit 0eaf479, empty HOME,
-2026-12-21) took 31.5 minutes on 8 cores and 228 core-minutes of CPU by `/usr/bin/time` (13589 s user, 77 s
-system), nearly all of it in ngspice. That misses the plan's budget of 100 core-minutes, which stays in
-signoff/pending with its attempts (Design notes, Simulation cost). On a 2-core machine the same run would take
-about two hours, at or over the 120 minutes that CI allows.
+`.ci/run` installs what is missing and calls `make check`. The last clean-clone run (commit eed6c0d, empty HOME,
+2026-12-21) took 54.6 minutes on 8 cores and 336 core-minutes of CPU by `/usr/bin/time` (20022 s user, 148 s
+system), nearly all of it in ngspice. That run shared the machine with a two-process `make sweep` for its whole
+length, and every transistor bench took 1.4 to 1.9 times the ngspice time of the same deck in the run of commit
+0eaf479 (228 core-minutes), so the figure is inflated by the load. The parts added since then cost, each measured
+alone: the model bench about 1.5 minutes a corner, the flow about 4 minutes, the logic bench under half a minute
+and the two new planted faults about 5 minutes, so the same run on an idle machine is estimated at about 245
+core-minutes; that estimate was not measured. Either figure misses the plan's budget of 100 core-minutes, which
+stays in signoff/pending with its attempts (Design notes, Simulation cost). On a 2-core machine the run would
+take two hours or more, over the 120 minutes that CI allows.
