@@ -134,6 +134,14 @@ def precharge_wave(captures):
     return f"vpre vpre 0 pwl({wave.pwl()})"
 
 
+def vbl_leg():
+    """VBL as the bias draws it: 5 uA through six rppd segments, decoupled by a cap_cmim."""
+    lines = ["ivbl vdd vbl 5u"]
+    lines += [f"xrl{n} {'vbl' if n == 1 else f'rl{n - 1}'} {'vss' if n == 6 else f'rl{n}'} vss rppd w=0.5e-6 "
+              "l=19.4e-6 b=0" for n in range(1, 7)]
+    return lines + ["xcbl vbl vss cap_cmim w=25e-6 l=25e-6"]
+
+
 def drive_deck(captures, vdd):
     """Bench part shared by the core and the model: shaped input, switch drives, VBL leg and ADC load."""
     shape = " + ".join(capture.shape() for capture in captures)
@@ -142,12 +150,7 @@ def drive_deck(captures, vdd):
         f"vdd vdd 0 {vdd}",
         "vss vss 0 0",
         "ibias vdd ibias 5u",
-        "ivbl vdd vbl 5u",
-    ]
-    lines += [f"xrl{n} {'vbl' if n == 1 else f'rl{n - 1}'} {'vss' if n == 6 else f'rl{n}'} vss rppd w=0.5e-6 "
-              "l=19.4e-6 b=0" for n in range(1, 7)]
-    lines += [
-        "xcbl vbl vss cap_cmim w=25e-6 l=25e-6",
+        *vbl_leg(),
         "",
         "* SHAPED INPUT THROUGH 1 KOHM AND THE 20 FF WIRE",
         f"bshape shape 0 v = {VBASE} + {shape}",

@@ -133,12 +133,7 @@ def train_deck(corner, times, peaks, stop, waves):
         f"vdd vdd 0 {corner.vdd}",
         "vss vss 0 0",
         f"vddd vddd 0 {corner.vddd}",
-        "ivbl vdd vbl 5u",
-    ]
-    lines += [f"xrl{n} {'vbl' if n == 1 else f'rl{n - 1}'} {'vss' if n == 6 else f'rl{n}'} vss rppd w=0.5e-6 "
-              "l=19.4e-6 b=0" for n in range(1, 7)]
-    lines += [
-        "xcbl vbl vss cap_cmim w=25e-6 l=25e-6",
+        *st.vbl_leg(),
         "",
         "* LOGIC PINS",
         "* The clock reaches only the co-simulated logic, so it is a square wave without breakpoints, which",
