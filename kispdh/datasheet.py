@@ -339,7 +339,7 @@ def plot_enc(plt, enc_values, made):
     for row in csv.DictReader(path.read_text().splitlines()):
         match = re.search(r"cdet=([\d.]+)p", row["where"])
         if row["row"] == "enc" and match:
-            points.append((float(match.group(1)), float(row["value"])))
+            points.append((float(match.group(1)), _number(row["value"], f"{path}: {row['where']}")))
     if not points:
         raise MeasureError(f"{path} holds no ENC value at a swept detector capacitance")
     points.sort()
@@ -353,7 +353,7 @@ def plot_enc(plt, enc_values, made):
 def plot_timing(plt, table, made):
     path = Path(table)
     if not path.is_file():
-        return
+        raise MeasureError(f"{path} is missing: make datasheet builds it from the timing stimulus")
     lines = path.read_text().splitlines()
     names = lines[0].split() if lines else []
     if not names or names[0] != "time_ns":
