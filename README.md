@@ -99,8 +99,9 @@ passives against transistors both ways), outside CI, and every figure was met (D
 runs were on the schematic core and have not been repeated on the drawn one.
 The Verilog-A model (model/kispdh_channel.va) is fitted at each corner from block runs of the extracted core and
 the front end that the model bench makes itself, and is then judged on other pulses than it was fitted to
-(Channel model). On it, `make sweep` recorded 221 peaks from 0.4 to 2.6 V and Poisson trains at 1 to 100 kHz
-through the RTL sequencer (Model sweeps). The sequencer's testbench compares the RTL with a cycle model of the
+(Channel model). On the model fitted at tt, `make sweep` recorded 221 peaks from 0.4 to 2.6 V (held error -2.73
+to +0.70 mV, integral nonlinearity 0.76 mV) and 2820 Poisson events at 1 to 100 kHz through the RTL sequencer, of
+which 1516 were presented and none within the input range was more than 8 mV off (Model sweeps, 2026-12-21). The sequencer's testbench compares the RTL with a cycle model of the
 state table around a behavioural channel, and found a pile-up whose comparator pulse fell between two clock edges
 at READ entry, which the sequencer now catches (Sequencer testbench; Design failures). The sequencer routes through
 the stock flow at 278 cells with 66 uW at 16 MHz and typical conditions (Sequencer layout flow).
