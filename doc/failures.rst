@@ -393,3 +393,19 @@ edge catcher is clocked only by the comparator, so while the reset is held it se
 asynchronous reset acts only on a falling edge, which a level set at time zero does not give. In silicon the held
 reset clears it. The stimulus now asserts the reset after time zero, as the reset test already does (inputs
 unknown at power-up, reset asserted at 100 ns), and the table has no unknown value. The RTL is unchanged.
+
+Flow constraints after the edge catcher
+---------------------------------------
+
+With the comparator edge catcher in the sequencer, the flow bench stopped in its timing step: ``check_setup``
+reported one unclocked register (the toggle, clocked by ``peak``) and two unconstrained endpoints (``flow/run.sh``,
+2026-12-21). The constraints now give ``peak`` a clock of one 16 MHz period, asynchronous to ``clk``, and the
+routed sequencer meets both slacks (Sequencer layout flow).
+
+Pulse trains with overlapping detector pulses
+---------------------------------------------
+
+The first ``make sweep`` with 600 and 2000 events at 30 and 100 kHz (2026-12-21) stopped both trains at the end
+with ngspice's "breakpoint in the past". Two arrivals closer than the 20 ns detector pulse had written the detector
+current's PWL with time points that did not increase. The trains now sum overlapping pulses into one current with
+increasing time points, a pytest case covers it, and the rerun finished all four trains.
