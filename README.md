@@ -22,7 +22,7 @@ wake, arm, write, read, reset, refresh, test injection and a time-out, and the c
 Every channel bench simulates the peak-detect core extracted from its layout (capacitance only) and the other
 cells from their schematics, so held error, droop and every other channel figure below are on the extracted core.
 The core-alone row is the drawn core in its own configuration. The figures are from the last full `signoff run` of
-both configurations, the one that `.ci/run` made on a clean clone of commit eed6c0d on 2026-12-21. Both ended
+both configurations, the one that `.ci/run` made on a clean clone of commit 61f5c2b on 2026-12-21. Both ended
 `SIGNOFF PASS`: signoff/kispdh.toml with every one of its 34 rows, its goal and its three planted faults, and
 signoff/pdh_core.toml with DRC, LVS, extraction, the core bench and the planted layout fault. The model row compares
 the Verilog-A model with the extracted core, the logic rows come from RTL in Icarus, and the flow rows from the
@@ -171,13 +171,10 @@ signoff/pending.
 | `make datasheet` | builds doc/datasheet.md from the record in doc/records/; `RESULTS=build/signoff/kispdh RUN="..."` records a sign-off run first and redraws its plots |
 | `make enc-cdet` | ENC at tt over a detector of 2 to 40 pF, and the datasheet's plot of it |
 
-`.ci/run` installs what is missing and calls `make check`. The last clean-clone run (commit eed6c0d, empty HOME,
-2026-12-21) took 54.6 minutes on 8 cores and 336 core-minutes of CPU by `/usr/bin/time` (20022 s user, 148 s
-system), nearly all of it in ngspice. That run shared the machine with a two-process `make sweep` for its whole
-length, and every transistor bench took 1.4 to 1.9 times the ngspice time of the same deck in the run of commit
-0eaf479 (228 core-minutes), so the figure is inflated by the load. The parts added since then cost, each measured
-alone: the model bench about 1.5 minutes a corner, the flow about 4 minutes, the logic bench under half a minute
-and the two new planted faults about 5 minutes, so the same run on an idle machine is estimated at about 245
-core-minutes; that estimate was not measured. Either figure misses the plan's budget of 100 core-minutes, which
-stays in signoff/pending with its attempts (Design notes, Simulation cost). On a 2-core machine the run would
-take two hours or more, over the 120 minutes that CI allows.
+`.ci/run` installs what is missing and calls `make check`. The last clean-clone run (commit 61f5c2b, empty HOME,
+2026-12-21, on an otherwise idle machine) took 32.2 minutes on 8 cores and 225 core-minutes of CPU by
+`/usr/bin/time` (13376 s user, 100 s system), nearly all of it in ngspice. The run before it (commit eed6c0d) gave
+the same figures but took 336 core-minutes, because a two-process `make sweep` shared the machine with it. 225
+core-minutes misses the plan's budget of 100, which stays in signoff/pending with its attempts (Design notes,
+Simulation cost). On a 2-core machine the same CPU time alone is 112 minutes, close to the 120 minutes that CI
+allows; the benches run somewhat faster two at a time than eight at a time, which was not measured here.
