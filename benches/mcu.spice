@@ -44,7 +44,7 @@ adelay31 tap30 d_clk null null tap31 null mcu_flop
 adelay32 tap31 d_clk null null tap32 null mcu_flop
 
 * SAMPLE AND HANDSHAKE
-* valid rises 3 cycles into READ, so tap5 is 0.5 us and tap29 is 2 us into READ
+* valid rises 4 cycles into READ, so tap5 is 0.56 us and tap29 is 2.06 us into READ
 ainv4 tap4 d_precharge mcu_inv
 ainv29 tap29 not_tap29 mcu_inv
 ainv32 tap32 not_tap32 mcu_inv

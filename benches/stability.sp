@@ -120,8 +120,8 @@ end
 
 * SHAPER
 * Its loop closes only through nets inside the cell, so the margin is estimated from the closed-loop
-* response to VBASE, H = h0 T/(1 + T), with h0 = 1/Re(1/H) at 2 MHz where T is close to an integrator.
-* This read 1 to 2 deg above a copy of the shaper broken at its OTA input.
+* response to VBASE, H = h0 T/(1 + T), with h0 = 1/Re(1/H) at 2 MHz. That takes the ideal response to be flat
+* and real from 2 MHz up, which it is not above the CR corner, so the figure overstates the margin.
 alter iprobe_vbase ac=1
 ac lin 1 2meg 2meg
 strcmp same_h0 $last $curplot

@@ -11,7 +11,7 @@ isecond vdd_pin det pulse(0 {125f/(pulse_width+2n)} 21.2u 2n 2n {pulse_width} 1)
 
 * MICROCONTROLLER
 * The ADC capacitor returns to the macro's vss pin, against which it samples. It is precharged to the output
-* itself, so that closing its switch 0.5 us into READ moves nothing and the READ figures show only the supply.
+* itself, so that closing its switch 0.56 us into READ moves nothing and the READ figures show only the supply.
 xmcu vdd vss_pin clk valid out adc vpre read_done kispdh_mcu
 bpre vpre 0 v = v(out)
 
@@ -22,8 +22,8 @@ vstep_vdd_armed step_vdd_armed 0 pwl(0 0 7.6u 0 7.61u -10m 8.6u -10m 8.61u 0)
 vstep_vss_armed step_vss_armed 0 pwl(0 0 8.9u 0 8.91u 10m 9.9u 10m 9.91u 0)
 
 * READ TRIGGERS
-* valid rises 3 cycles into READ, so a tap of valid delayed by 5 cycles is 0.5 us into READ. vdd steps down
-* 0.5 us into the first READ and vss steps up 1.0 us into it; vdd ramps by 100 mV over 1 us from 0.875 us
+* valid rises 4 cycles into READ, so a tap of valid delayed by 5 cycles is 0.56 us into READ. vdd steps down
+* 0.56 us into the first READ and vss steps up 1.06 us into it; vdd ramps by 100 mV over 1 us from 0.94 us
 * into the second READ, towards the middle of the supply range.
 .param ramp_volts = {vdd > 3.45 ? -0.1 : 0.1}
 .model supply_in adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=0.1n fall_delay=0.1n)

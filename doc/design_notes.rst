@@ -153,8 +153,13 @@ simulation cost joined it, the test injection (``signoff sim signoff/kispdh.toml
 2.2560 V at tt, 2.2476 V at ss_cold and 2.2416 V at ff_hot, within 0.64% of tt, and 2.2456 to 2.2721 V over the 16
 mismatch samples at tt. The channel as merged holds 2.2714 V at tt (see Crossings); its corner and mismatch
 figures are in the README and in the mismatch runs. The
-stability bench gives the CSA 68.6 to 75.8 deg and the shaper 71.7 to 87.8 deg of phase margin over the three
-corners.
+stability bench gives the CSA 68.6 to 75.8 deg of phase margin over the three corners.
+
+The shaper's loop closes only through nets inside the cell, and the stability bench prints for it an estimate
+from the closed-loop response to VBASE, which takes that response to be flat and real from 2 MHz up. It is not.
+Above the CR corner R1 isolates C1 from the inverting input, so the feedback factor rises towards C2 over C2 plus
+the gate capacitance of M1 and M4, and the loop crosses higher than the estimate assumes. The estimate therefore
+overstates the margin, and the shaper's loop gain is not measured, so these notes quote no shaper margin.
 
 Sixteen segments are enough. A copy of the enc bench with R2 drawn as 32 segments (scratch deck, tt, same day) gave
 10.104 mV/fC, 1.0438 us and 376.85 e, against 10.092 mV/fC, 1.0434 us and 376.85 e with 16: they agree within
@@ -189,12 +194,12 @@ the ADC capacitor is precharged to the output so that its switch adds no settlin
      - 28.5
      - 32.9
      - VBL is 50 mV up
-   * - output move, vdd step 0.5 us into READ (mV)
+   * - output move, vdd step 0.56 us into READ (mV)
      - -0.24
      - -0.19
      - -0.28
      - within 1
-   * - output move, vss step 1.0 us into READ (mV)
+   * - output move, vss step 1.06 us into READ (mV)
      - -0.72
      - -0.67
      - -0.75
@@ -536,13 +541,6 @@ its six cases (0.4 V and 2.6 V, 50 nA to 16 uA in M1) and the READ figure the wo
      - 73.4
      - at least 45
      - yes
-   * - stability, shaper phase margin (deg)
-     - 71.2
-     - 87.2
-     - 83.2
-     - 72.5
-     - at least 45
-     - yes
    * - stability, PDH WRITE phase margin (deg)
      - 70.0
      - 66.1
@@ -558,7 +556,8 @@ its six cases (0.4 V and 2.6 V, 50 nA to 16 uA in M1) and the READ figure the wo
      - at least 45
      - yes
 
-Every figure is met at every crossing, and every block works at each of them. The test injection is captured
+Every figure is met at every crossing, and every block works at each of them. The stability bench's shaper
+estimate is left out of the table (Shaper resistors as segments). The test injection is captured
 once at each crossing, with its valid strobe between 9.83 us and 10.33 us.
 
 VBASE is 250.3 mV at tt (startup bench, same day) and rises to 277.6 mV and 278.1 mV with wcs resistors at
@@ -868,44 +867,38 @@ different loads (6.4 ms an iteration before at tt, 8.1 ms after), so the iterati
      - 122815, 976 s
      - 42461, 377 s
 
-Figures before and after, in degrees, lowest and highest of the WRITE and READ cases:
+Figures before and after, in degrees, lowest and highest of the WRITE and READ cases (the shaper's estimate is left
+out, see Shaper resistors as segments):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - CSA
-     - Shaper
      - WRITE
      - READ
    * - tt, before
      - 72.14
-     - 76.69
      - 64.06 to 81.34
      - 69.73 to 99.72
    * - tt, after
      - 72.14
-     - 76.69
      - 64.06 to 81.34
      - 69.73 to 99.72
    * - ss_cold, before
      - 68.61
-     - 72.05
      - 69.47 to 85.91
      - 75.54 to 100.55
    * - ss_cold, after
      - 68.61
-     - 72.05
      - 69.47 to 85.91
      - 75.54 to 100.55
    * - ff_hot, before
      - 75.78
-     - 87.48
      - 53.79 to 78.30, one case repeated
      - 64.65 to 90.86
    * - ff_hot, after
      - 75.78
-     - 87.48
      - 53.79 to 78.30
      - 64.65 to 97.89
 
@@ -1291,7 +1284,7 @@ fewer. Of the five pairs that ran together, four took 10% to 18% less CPU and on
 we count 10%, the share of the devices and equations, for every clocked run.
 
 The stability bench, whose operating points need gmin stepping, converged at tt with the new cell in 40247
-iterations (41007 in the d91cc43 run), with phase margins of 72.1 deg (CSA), 76.4 deg (shaper), 70.8 to 84.2 deg
+iterations (41007 in the d91cc43 run), with phase margins of 72.1 deg (CSA), 70.8 to 84.2 deg
 (PDH WRITE) and 74.7 to 100.7 deg (PDH READ). The enc bench at tt gave 376.8 e rms and a CSA charge loss of 1.29%.
 Neither was run at the other corners with the new cell, nor were the supply, droop, power and sequence benches.
 

@@ -123,7 +123,7 @@ Minor findings
    * - M8
      - The peak bench set neither the start voltage of the 5 pF nor when its switch closes.
      - minor
-     - The 5 pF is precharged to the far end of the range and sampled from 0.5 to 2 us into READ.
+     - The 5 pF is precharged to the far end of the range and sampled from 0.56 to 2.06 us into READ.
      - peak bench.
 
 Second reading
@@ -227,7 +227,7 @@ enc, test and stability benches.
        tt, through the PDH input pairs, and the CSA output fell 2.0 V.
      - minor
      - No change in the PDH core. The CSA output now moves 0.16 V with the ramp.
-     - supply bench, every corner: 10 mV steps 0.5 and 1.0 us into READ (rows ``supply_read_vdd_step`` and
+     - supply bench, every corner: 10 mV steps 0.56 and 1.06 us into READ (rows ``supply_read_vdd_step`` and
        ``supply_read_vss_step``), the ramp (row ``supply_read_ramp``), and the printed ``read_vdd_ratio``.
    * - C3
      - The shaper's R2 (10.2 mm of rppd, own RC 5.1 us) was simulated as a lumped strip. As 16 segments it peaked

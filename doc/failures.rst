@@ -223,7 +223,7 @@ drawn as 16 segments; C2 carries the line's negative capacitance.
 Supply bench read the ADC switch as a supply effect
 ---------------------------------------------------
 
-The first supply bench precharged the ADC capacitor to a fixed 1.5 V. Its switch closes 0.5 us into READ, on the
+The first supply bench precharged the ADC capacitor to a fixed 1.5 V. Its switch closes 0.56 us into READ, on the
 same edge as the vdd step, and the follower was still settling 0.5 us later, so the step read -1.46 mV at ff_hot
 where the supply alone moves the output by 0.3 mV. The bench now precharges the capacitor to the output itself and
 takes every level against the macro's vss pin, to which the ADC capacitor returns.
@@ -392,7 +392,9 @@ low from time zero, and ``valid`` and S4 were unknown for one cycle in the first
 edge catcher is clocked only by the comparator, so while the reset is held it sees no clock, and in simulation its
 asynchronous reset acts only on a falling edge, which a level set at time zero does not give. In silicon the held
 reset clears it. The stimulus now asserts the reset after time zero, as the reset test already does (inputs
-unknown at power-up, reset asserted at 100 ns), and the table has no unknown value. The RTL is unchanged.
+unknown at power-up, reset asserted at 100 ns), and the table has no unknown value. The RTL is unchanged. The README's and the
+datasheet's row on unknown outputs first left out that the reset is asserted after time zero. Both rows now say
+so, and the datasheet and the sequencer's page state what RTL simulation does with the reset held from time zero.
 
 Flow constraints after the edge catcher
 ---------------------------------------
@@ -409,3 +411,23 @@ The first ``make sweep`` with 600 and 2000 events at 30 and 100 kHz (2026-12-21)
 with ngspice's "breakpoint in the past". Two arrivals closer than the 20 ns detector pulse had written the detector
 current's PWL with time points that did not increase. The trains now sum overlapping pulses into one current with
 increasing time points, a pytest case covers it, and the rerun finished all four trains.
+
+Shaper margin estimated from the closed-loop response
+-----------------------------------------------------
+
+The stability bench cannot break the shaper's loop, which closes only through nets inside the cell, so it
+estimates the loop gain from the closed-loop response to VBASE, taking that response to be flat and real from
+2 MHz up. Above the CR corner R1 isolates C1 from the inverting input and the feedback factor rises, so the
+response is neither, and the estimate overstates the margin. The README, the datasheet and the design notes
+quoted it as the shaper's margin. They now withdraw it and say that the shaper's loop gain is not measured. The
+bench and the shaper are unchanged.
+
+Enable raised during the supply ramp
+------------------------------------
+
+The CSA's sink bias is set through its filter switches only while WAKE holds the CSA reset, and is then held on
+the filter for milliseconds. The sequencer never resets the CSA while armed. With ``enable`` raised while vdd or
+``ibias`` is still ramping, WAKE can end before the bias is at its rest, and the CSA output can then stay at vdd
+until ``enable`` falls and rises again. No bench of the project ramps the supply with ``enable`` high, because
+the specification's conditions start from vdd within its range. The datasheet and the README now give the
+power-up order at ``enable``. The circuit is unchanged.

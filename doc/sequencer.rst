@@ -196,6 +196,11 @@ it, runs 200 cycles past arming, then asserts and releases it again from the arm
 ``unknown_outputs`` is the sum over the copies of the outputs found unknown. An output left out of the
 asynchronous reset (``timeout``, in a scratch copy) gave 44.
 
+Every copy asserts the reset after time zero (at 100.3 ns, from unknown inputs). With ``rst_n`` or ``enable`` held
+low from time zero, RTL simulation leaves ``valid`` and S4 unknown in READ until one of them falls again, because
+the comparator edge catcher is clocked by the comparator alone and its asynchronous clear acts in simulation only
+on a falling edge. Silicon is cleared by the reset level.
+
 Timing the testbench pins down
 ------------------------------
 
@@ -231,7 +236,7 @@ each gave failures:
 
 - the quiet count counting while the comparator is high, so that no rise restarts it;
 - a rejection window of 2 cycles instead of 8;
-- ``valid`` after 2 READ cycles instead of 3, and no late-rise discard at all;
+- ``valid`` one cycle earlier in READ (``READ_PRESENT`` of 2 instead of 3), and no late-rise discard at all;
 - the comparator edge catcher left out of the late-rise check (the held-value check fires);
 - S6 left open in a refresh, and S6 closed only in a refresh, so that it opens with S5 at arming;
 - the injector returned at RESET entry, before the front-end resets close;

@@ -40,6 +40,17 @@ SOURCES = {
     "flow_route": "routed sequencer",
 }
 
+# rows whose bench figure is not quoted, with the reason
+WITHDRAWN = {
+    "shaper_phase_margin": "withdrawn, because the bench estimates it from the closed-loop response, which overstates "
+                           "the margin, and the loop gain is not measured",
+}
+
+# conditions that a row's own text leaves out
+CONDITIONS = {
+    "logic_reset": "reset asserted after time zero",
+}
+
 PLOTS = {
     "held_error": "datasheet_held_error.png",
     "transient": "datasheet_transient.png",
@@ -202,6 +213,11 @@ def characteristics(record):
         about = row.get("about", row["name"])
         if row.get("stretch") and "stretch" not in about:
             about += " (stretch)"
+        if row["name"] in CONDITIONS:
+            about += f", {CONDITIONS[row['name']]}"
+        if row["name"] in WITHDRAWN:
+            lines.append(f"| {about} | {limit_text(row)} | | | | {unit} | {source_of(row)} | {WITHDRAWN[row['name']]} |")
+            continue
         if not values:
             reason = pending.get(f"kispdh:spec:{row['name']}", "no value in the recorded run")
             lines.append(f"| {about} | {limit_text(row)} | | | | {unit} | {source_of(row)} | not measured: {reason} |")

@@ -102,3 +102,24 @@ def test_bench_figures_garbled_fail(tmp_path):
     (run / "command.log").write_text("logic_power_uw = inf\n")
     with pytest.raises(MeasureError):
         datasheet.bench_figures(tmp_path)
+
+
+def row_cells(rec, start):
+    lines = [line for line in datasheet.characteristics(rec) if line.startswith(start)]
+    assert len(lines) == 1
+    return [cell.strip() for cell in lines[0].strip("|").split("|")]
+
+
+def test_a_withdrawn_row_quotes_no_figure(tmp_path):
+    rec = record(tmp_path, "shaper_phase_margin,tt,76.7,deg,schematic\nshaper_phase_margin,ss_cold,72.1,deg,schematic\n")
+    cells = row_cells(rec, "| shaper OTA loop phase margin")
+    assert cells[2:5] == ["", "", ""]
+    assert cells[7].startswith("withdrawn")
+    assert "76.7" not in "".join(cells)
+
+
+def test_a_row_carries_its_condition(tmp_path):
+    rec = record(tmp_path, "logic_reset,tt,0,outputs,rtl\n")
+    cells = row_cells(rec, "| sequencer outputs unknown after reset, reset asserted after time zero")
+    assert cells[2:5] == ["0", "0", "0"]
+    assert cells[7] == "met"

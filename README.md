@@ -46,7 +46,7 @@ in the row's unit. The last column names the bench.
 | active power, both supplies | at most 2 mW | 1.218 mW | | 0.782 mW | power |
 | powered-down current at 85 C (stretch) | at most 1 uA | 0.008 uA | 0.017 uA, ff_hot | 0.983 uA | power |
 | CSA phase margin, 10 pF detector | at least 45 deg | 72.1 deg | 68.6 deg, ss_cold | 23.6 deg | stability |
-| shaper phase margin (estimate, see below) | at least 45 deg | 76.7 deg | 72.1 deg, ss_cold | 27.1 deg | stability |
+| shaper phase margin | at least 45 deg | withdrawn, see below | | | stability |
 | PDH WRITE loop, 50 nA to 16 uA in M1 | at least 45 deg | 64.1 deg | 53.8 deg, ff_hot | 8.8 deg | stability |
 | PDH READ follower, ADC switch closed and open | at least 45 deg | 69.7 deg | 64.7 deg, ff_hot | 19.7 deg | stability |
 | bias start-up after release and after a supply ramp | at most 20 us | 1.97 us | 2.32 us, ss_cold | 17.7 us | startup |
@@ -57,12 +57,12 @@ in the row's unit. The last column names the bench.
 | pile-up at READ entry or pulse lost to power-down presented as valid | none | 0 | tt only | 0 captures | sequence |
 | first pulse after a power-down during a capture held within 8 mV | at least 1 | 1 | tt only | 0 captures | sequence |
 | 10 mV, 10 ns steps on vdd and on vss while armed: captures | none | 0 | 0 at every corner | 0 captures | supply |
-| 10 mV vdd step 0.5 us into READ: output move | within 1 mV | -0.26 mV | -0.32 mV, ff_hot | 0.68 mV | supply |
-| 10 mV vss step 1.0 us into READ: output move | within 1 mV | -0.71 mV | -0.74 mV, ff_hot | 0.26 mV | supply |
+| 10 mV vdd step 0.56 us into READ: output move | within 1 mV | -0.26 mV | -0.32 mV, ff_hot | 0.68 mV | supply |
+| 10 mV vss step 1.06 us into READ: output move | within 1 mV | -0.71 mV | -0.74 mV, ff_hot | 0.26 mV | supply |
 | 100 mV vdd ramp over 1 us in READ: output minus shaper peak | within 8 mV | +2.66 mV | -3.49 mV, ff_hot | 4.51 mV | supply |
 | Verilog-A model against the extracted core, held error over six peaks from 0.4 to 2.6 V | within 2 mV | 0.64 mV | 1.52 mV, ss_cold | 0.48 mV | model |
 | failures of the sequencer's self-checking testbench | none | 0 | RTL | 0 | logic |
-| sequencer outputs unknown after reset | none | 0 | RTL | 0 | logic |
+| sequencer outputs unknown after reset, reset asserted after time zero | none | 0 | RTL | 0 | logic |
 | sequencer setup slack at 16 MHz, 5% derate | at least 0 | | 35.74 ns, slow | 35.74 ns | flow |
 | sequencer hold slack, 5% derate | at least 0 | | 0.117 ns, fast | 0.117 ns | flow |
 | violations after detailed routing | none | | 0 | 0 | flow |
@@ -84,14 +84,16 @@ tt` on a copy with the patch applied, 2026-12-21).
 The test-mode spread is the largest departure from the tt value over corners and mismatch, against the 4% of the
 specification. The hold-node error, which carries the OTA offset, spans -14.0 to +17.2 mV over the 31 samples of
 `make mc` on the extracted core that ran (Mismatch runs; sample 23 stopped in the simulation, Design failures),
-while the output error spans -2.17 to +1.51 mV: the READ follower removes the offset that WRITE added. The shaper loop closes only through nets inside the cell, so its margin is estimated from the
-closed-loop response to VBASE. ENC is an estimate from .noise of the armed channel, because ngspice has no
+while the output error spans -2.17 to +1.51 mV: the READ follower removes the offset that WRITE added. The shaper
+loop closes only through nets inside the cell, and the stability bench estimates its margin from the closed-loop
+response to VBASE. That estimate overstates the margin, and the loop gain is not measured, so no shaper margin is
+quoted. ENC is an estimate from .noise of the armed channel, because ngspice has no
 periodic noise analysis. The supply bench prints the READ coupling from vdd to the output, 0.025 at tt.
 
 The wake stretch margin at ss_cold is 0.56 us. Most of the 9.44 us is fixed by the state table: two cycles to
 synchronise `enable`, 48 cycles of WAKE and 64 of SETTLE (7.1 us), and the 8 cycles after S5 opens in which a
 comparator rise is discarded (0.5 us). The rest is the pulse itself at ss_cold, whose peaking time is 1.24 us with
-wcs passives, then the comparator fall, the 4-cycle quiet count and the 3 cycles to `valid`. A shorter wake would
+wcs passives, then the comparator fall, the 4-cycle quiet count and the 4 cycles to `valid`. A shorter wake would
 need shorter WAKE or SETTLE states, which the bias start-up and the baseline settling set.
 
 Each block's shortest bench was also run at the crossings of the ranges (slow and hot, fast and hot at 3.0 V,
@@ -119,10 +121,10 @@ OTA's gain at the top of its output range.
 | vtest | analog input | test voltage stepped onto the 100 fF injection capacitor (2.0 V nominal) |
 | out | analog output | held peak while `valid` is high |
 | clk, rst_n | logic input | 16 MHz clock, asynchronous reset low |
-| enable | logic input | high powers the channel up, low powers it down with no clock needed |
+| enable | logic input | high powers the channel up, low powers it down with no clock needed. Raise `enable` only once vdd is within 3.0 to 3.6 V and `ibias` is at 10 uA. Enabled earlier in a supply ramp, the CSA can stay at vdd and capture nothing until `enable` is cycled. |
 | test | logic input | a rising edge requests one test injection |
 | read_done | logic input | the microcontroller has sampled `out` |
-| ready, valid, timeout | logic output | armed; peak held and `out` driven; the last capture timed out |
+| ready, valid, timeout | logic output | armed; peak held and `out` driven, to be sampled as the datasheet's conditions give; the last capture timed out |
 
 The CSA's input device is a PMOS referred to vdd, so the detector, its bias and its decoupling must return to the
 macro's vdd pin, never to vss or to board ground. Returned anywhere else, every change of vdd between the two

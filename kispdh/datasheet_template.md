@@ -40,14 +40,14 @@ bursts.
 | in | analog input | detector node, positive charge into the pin; the detector returns to vdd |
 | ibias | analog input | 10 uA sourced into the pin by the microcontroller |
 | vtest | analog input | test voltage stepped onto the 100 fF injection capacitor (2.0 V nominal) |
-| out | analog output | held peak while `valid` is high |
+| out | analog output | held peak while `valid` is high, sampled as given in the conditions of the electrical characteristics |
 | clk | logic input | 16 MHz clock |
 | rst_n | logic input | asynchronous reset, low active |
-| enable | logic input | high powers the channel up, low powers it down with no clock needed |
+| enable | logic input | high powers the channel up, low powers it down with no clock needed. Raise `enable` only once vdd is within 3.0 to 3.6 V and `ibias` is at 10 uA. Enabled earlier in a supply ramp, the CSA can stay at vdd and capture nothing until `enable` is cycled. |
 | test | logic input | a rising edge requests one test injection |
 | read_done | logic input | the microcontroller has sampled `out` |
 | ready | logic output | the channel is armed |
-| valid | logic output | the peak is held and `out` is driven |
+| valid | logic output | the peak is held and `out` is driven, but the ADC's capacitor still has to settle onto `out` (see the conditions of the electrical characteristics) |
 | timeout | logic output | the last capture timed out |
 
 The detector, its bias and its decoupling must return to the macro's vdd pin, because the CSA's input device is a
@@ -62,13 +62,15 @@ PMOS referred to vdd. The ADC samples `out` against the macro's vss pin, onto at
 | SETTLE | CSA reset opens, baseline switch 16 cycles later, hold node at VBL | 64 cycles (4 us) |
 | ARMED | hold node released, `ready` high; a pending test request injects 12 cycles in | comparator rises |
 | TRACK | the OTA writes the peak onto the hold capacitor | comparator low for 4 cycles, or 256 cycles to the time-out |
-| READ | OTA becomes the follower, `valid` high 3 cycles after entry | `read_done` |
+| READ | OTA becomes the follower, `valid` high 4 cycles after entry | `read_done` |
 | RESET | resets close, injector returns to vss | 32 cycles (2 us), then SETTLE |
 
 Every switch set changes break-before-make, one cycle apart. A comparator rise in the first 8 cycles of ARMED is
 sent through RESET without `valid`, and so is a rise that reaches the sequencer in the first cycles of READ (a
 pile-up). While armed, the hold node is refreshed to VBL every 1024 cycles (64 us). The dead time after `read_done`
-is about 6 us. `enable` low sends every state to OFF at once.
+is about 6 us. `enable` low sends every state to OFF at once. With `rst_n` or `enable` held low from time zero,
+RTL simulation leaves `valid` and S4 unknown in READ until one of them falls again, while silicon is cleared by the
+reset level.
 
 {{plot_timing}}
 
@@ -76,8 +78,10 @@ is about 6 us. `enable` low sends every state to OFF at once.
 
 ## Electrical characteristics
 
-Conditions: 1 us peaking, shaper peaks of 0.4 to 2.6 V, 10 pF detector, 10 uA bias, the output read within 2 us of
-entering READ into 5 pF. Min and max are taken over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, passives
+Conditions: 1 us peaking, shaper peaks of 0.4 to 2.6 V, 10 pF detector, 10 uA bias. The ADC's 5 pF is switched onto
+`out` from the 5th to the 29th clock cycle after `valid` rises, which is 0.56 to 2.06 us after READ entry, and in the
+held-error rows it is precharged to the far end of the 0.4 to 2.6 V range first. A shorter acquisition right after
+`valid` can leave the sample more than 8 mV from the held value. Min and max are taken over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, passives
 wcs) and ff_hot (3.6 V, 85 C, passives bcs), or over the fixed-seed mismatch samples at tt where the source says so.
 Typ is the value at tt, the worst one where a bench prints several. "Extracted core" means the whole channel with
 the peak-detect core extracted from its layout (capacitance only) and the other blocks as schematics.
