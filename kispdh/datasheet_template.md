@@ -81,10 +81,12 @@ reset level.
 Conditions: 1 us peaking, shaper peaks of 0.4 to 2.6 V, 10 pF detector, 10 uA bias. The ADC's 5 pF is switched onto
 `out` from the 5th to the 29th clock cycle after `valid` rises, which is 0.56 to 2.06 us after READ entry, and in the
 held-error rows it is precharged to the far end of the 0.4 to 2.6 V range first. A shorter acquisition right after
-`valid` can leave the sample more than 8 mV from the held value. Min and max are taken over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, passives
-wcs) and ff_hot (3.6 V, 85 C, passives bcs), or over the fixed-seed mismatch samples at tt where the source says so.
-Typ is the value at tt, the worst one where a bench prints several. "Extracted core" means the whole channel with
-the peak-detect core extracted from its layout (capacitance only) and the other blocks as schematics.
+`valid` can leave the sample more than 8 mV from the held value.
+
+Min and max are taken over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, passives wcs) and ff_hot (3.6 V,
+85 C, passives bcs), or over the fixed-seed mismatch samples at tt where the source says so. Typ is the value at
+tt, the worst one where a bench prints several. "Extracted core" means the whole channel with the peak-detect core
+extracted from its layout (capacitance only) and the other blocks as schematics.
 
 Recorded run: {{run}}.
 
