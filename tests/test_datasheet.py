@@ -111,11 +111,11 @@ def row_cells(rec, start):
 
 
 def test_a_withdrawn_row_quotes_no_figure(tmp_path):
-    rec = record(tmp_path, "shaper_phase_margin,tt,76.7,deg,schematic\nshaper_phase_margin,ss_cold,72.1,deg,schematic\n")
+    rec = record(tmp_path, "shaper_phase_margin,tt,61.5,deg,schematic\nshaper_phase_margin,ss_cold,58.25,deg,schematic\n")
     cells = row_cells(rec, "| shaper OTA loop phase margin")
     assert cells[2:5] == ["", "", ""]
     assert cells[7].startswith("withdrawn")
-    assert "76.7" not in "".join(cells)
+    assert "61.5" not in "".join(cells)
 
 
 def test_a_row_carries_its_condition(tmp_path):
