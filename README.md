@@ -21,12 +21,16 @@ wake, arm, write, read, reset, refresh, test injection and a time-out, and the c
 
 Every channel bench simulates the peak-detect core extracted from its layout (capacitance only) and the other
 cells from their schematics, so held error, droop and every other channel figure below are on the extracted core.
-The core-alone row is the drawn core in its own configuration. The figures are from the last full `signoff run` of
-both configurations, the one that `.ci/run` made on a clean clone of commit 61f5c2b on 2026-12-21. Both ended
+The core-alone row is the drawn core in its own configuration. The figures are from the full `signoff run` of
+both configurations that `.ci/run` made on a clean clone of commit 61f5c2b on 2026-12-21. Both ended
 `SIGNOFF PASS`: signoff/kispdh.toml with every one of its 34 rows, its goal and its three planted faults, and
 signoff/pdh_core.toml with DRC, LVS, extraction, the core bench and the planted layout fault. The model row compares
 the Verilog-A model with the extracted core, the logic rows come from RTL in Icarus, and the flow rows from the
 routed sequencer. doc/datasheet.md gathers the same run with minimum, typical and maximum values and plots.
+The later clean-clone run of commit e7899f8 (2026-12-21), with the same circuits and benches, also ended
+`SIGNOFF PASS` on both and gave the same value in every row but the model's, whose agreement read 0.70 mV at tt,
+1.48 mV at ss_cold and 0.93 mV at ff_hot. The model bench run again at tt on the same machine gave 0.70 mV, so
+the fit repeats on one machine. What moved it between the two runs was not traced.
 Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, passives wcs) and ff_hot (3.6 V, 85 C, passives bcs).
 Mismatch figures are 16 fixed-seed samples at tt. The margin is the distance from the worst figure to the limit,
 in the row's unit. The last column names the bench.
@@ -173,10 +177,12 @@ signoff/pending.
 | `make datasheet` | builds doc/datasheet.md from the record in doc/records/; `RESULTS=build/signoff/kispdh RUN="..."` records a sign-off run first and redraws its plots |
 | `make enc-cdet` | ENC at tt over a detector of 2 to 40 pF, and the datasheet's plot of it |
 
-`.ci/run` installs what is missing and calls `make check`. The last clean-clone run (commit 61f5c2b, empty HOME,
-2026-12-21, on an otherwise idle machine) took 32.2 minutes on 8 cores and 225 core-minutes of CPU by
-`/usr/bin/time` (13376 s user, 100 s system), nearly all of it in ngspice. The run before it (commit eed6c0d) gave
-the same figures but took 336 core-minutes, because a two-process `make sweep` shared the machine with it. 225
-core-minutes misses the plan's budget of 100, which stays in signoff/pending with its attempts (Design notes,
-Simulation cost). On a 2-core machine the same CPU time alone is 112 minutes, close to the 120 minutes that CI
-allows; the benches run somewhat faster two at a time than eight at a time, which was not measured here.
+`.ci/run` installs what is missing and calls `make check`. The last clean-clone run (commit e7899f8, empty HOME,
+2026-12-21, on an otherwise idle 8-core machine) took 41.9 minutes and 302 core-minutes of CPU by `/usr/bin/time`
+(17997 s user, 130 s system), nearly all of it in ngspice. Its benches and circuits are those of commit 61f5c2b,
+whose clean-clone run on 2026-12-21 took 32.2 minutes and 225 core-minutes (13376 s user, 100 s system), so the
+same work took a third more CPU in the later run. The cause was not traced. Both miss the plan's budget of 100
+core-minutes, which stays in signoff/pending with its attempts (Design notes, Simulation cost). On a 2-core machine
+the CPU time alone would be 112 minutes at the earlier reading and 151 minutes at the later one, so CI on such a
+machine can run past the 120 minutes that it allows. The benches run somewhat faster two at a time than eight at
+a time, which was not measured here.
