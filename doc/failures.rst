@@ -392,9 +392,10 @@ low from time zero, and ``valid`` and S4 were unknown for one cycle in the first
 edge catcher is clocked only by the comparator, so while the reset is held it sees no clock, and in simulation its
 asynchronous reset acts only on a falling edge, which a level set at time zero does not give. In silicon the held
 reset clears it. The stimulus now asserts the reset after time zero, as the reset test already does (inputs
-unknown at power-up, reset asserted at 100 ns), and the table has no unknown value. The RTL is unchanged. The README's and the
-datasheet's row on unknown outputs first left out that the reset is asserted after time zero. Both rows now say
-so, and the datasheet and the sequencer's page state what RTL simulation does with the reset held from time zero.
+unknown at power-up, reset asserted at 100 ns), and the table has no unknown value. The RTL is unchanged. The
+README's and the datasheet's row on unknown outputs first left out that the reset is asserted after time zero.
+Both rows now say so, and the datasheet and the sequencer's page state what RTL simulation does with the reset
+held from time zero.
 
 Flow constraints after the edge catcher
 ---------------------------------------

@@ -12,10 +12,14 @@ def record(tmp_path, values, figures="", run="signoff run on commit 1234abc"):
     return datasheet.read_record(tmp_path)
 
 
-def held_error_line(rec):
-    lines = [line for line in datasheet.characteristics(rec) if line.startswith("| held-peak error at the ADC")]
+def row_cells(rec, start):
+    lines = [line for line in datasheet.characteristics(rec) if line.startswith(start)]
     assert len(lines) == 1
     return [cell.strip() for cell in lines[0].strip("|").split("|")]
+
+
+def held_error_line(rec):
+    return row_cells(rec, "| held-peak error at the ADC")
 
 
 def test_min_typ_max_over_corners(tmp_path):
@@ -102,12 +106,6 @@ def test_bench_figures_garbled_fail(tmp_path):
     (run / "command.log").write_text("logic_power_uw = inf\n")
     with pytest.raises(MeasureError):
         datasheet.bench_figures(tmp_path)
-
-
-def row_cells(rec, start):
-    lines = [line for line in datasheet.characteristics(rec) if line.startswith(start)]
-    assert len(lines) == 1
-    return [cell.strip() for cell in lines[0].strip("|").split("|")]
 
 
 def test_a_withdrawn_row_quotes_no_figure(tmp_path):
