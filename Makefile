@@ -149,6 +149,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 check: build test
+	@echo "== signoff/pending: rows not met or not built"; cat signoff/pending
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \

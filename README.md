@@ -162,7 +162,7 @@ signoff/pending.
 
 | command | what it does |
 |---|---|
-| `make check` | the test command: netlists the schematics, draws the core's layout, compiles the sequencer, runs pytest, then `signoff run` on each configuration in signoff/ |
+| `make check` | the test command: netlists the schematics, draws the core's layout, compiles the sequencer, runs pytest, prints signoff/pending, then `signoff run` on each configuration in signoff/ |
 | `make typ` | the channel bench at tt, printing its figures |
 | `make corners` | every bench at every corner, with the 16 mismatch samples of the rows that have them |
 | `make mc` | the peak and test benches over 32 fixed-seed mismatch samples at tt, outside CI, summarised in doc/mismatch.rst |
