@@ -1488,6 +1488,5 @@ run, and about 11 us a capture.
 Measured with the core extracted, the level shifter back at 14 devices and the stability bench's new operating
 point route, the clean-clone ``.ci/run`` of commit 0eaf479 (2026-12-21) took 31.5 minutes on 8 cores and 228
 core-minutes of CPU by ``/usr/bin/time`` (13589 s user, 77 s system), against 250 in the run of d91cc43. The bar
-stays unmet. With the same benches, the clean-clone run of commit 61f5c2b took 225 core-minutes and that of commit
-e7899f8 (both 2026-12-21, each alone on an 8-core machine) 302 core-minutes in 41.9 minutes. The cause of that
-spread was not traced.
+stays unmet. With the same benches, the clean-clone runs of commits 61f5c2b, e7899f8 and 5b2039b (all 2026-12-21, each
+alone on an 8-core machine) took 225, 302 and 283 core-minutes. The cause of that spread was not traced.

@@ -27,8 +27,8 @@ both configurations that `.ci/run` made on a clean clone of commit 61f5c2b on 20
 signoff/pdh_core.toml with DRC, LVS, extraction, the core bench and the planted layout fault. The model row compares
 the Verilog-A model with the extracted core, the logic rows come from RTL in Icarus, and the flow rows from the
 routed sequencer. doc/datasheet.md gathers the same run with minimum, typical and maximum values and plots.
-The later clean-clone run of commit e7899f8 (2026-12-21), with the same circuits and benches, also ended
-`SIGNOFF PASS` on both and gave the same value in every row but the model's, whose agreement read 0.70 mV at tt,
+The later clean-clone runs of commits e7899f8 and 5b2039b (2026-12-21), with the same circuits and benches, also
+ended `SIGNOFF PASS` on both and gave the same value in every row but the model's, whose agreement read 0.70 mV at tt,
 1.48 mV at ss_cold and 0.93 mV at ff_hot. The model bench run again at tt on the same machine gave 0.70 mV, so
 the fit repeats on one machine. What moved it between the two runs was not traced.
 Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, passives wcs) and ff_hot (3.6 V, 85 C, passives bcs).
@@ -177,12 +177,12 @@ signoff/pending.
 | `make datasheet` | builds doc/datasheet.md from the record in doc/records/; `RESULTS=build/signoff/kispdh RUN="..."` records a sign-off run first and redraws its plots |
 | `make enc-cdet` | ENC at tt over a detector of 2 to 40 pF, and the datasheet's plot of it |
 
-`.ci/run` installs what is missing and calls `make check`. The last clean-clone run (commit e7899f8, empty HOME,
-2026-12-21, on an otherwise idle 8-core machine) took 41.9 minutes and 302 core-minutes of CPU by `/usr/bin/time`
-(17997 s user, 130 s system), nearly all of it in ngspice. Its benches and circuits are those of commit 61f5c2b,
-whose clean-clone run on 2026-12-21 took 32.2 minutes and 225 core-minutes (13376 s user, 100 s system), so the
-same work took a third more CPU in the later run. The cause was not traced. Both miss the plan's budget of 100
-core-minutes, which stays in signoff/pending with its attempts (Design notes, Simulation cost). On a 2-core machine
-the CPU time alone would be 112 minutes at the earlier reading and 151 minutes at the later one, so CI on such a
-machine can run past the 120 minutes that it allows. The benches run somewhat faster two at a time than eight at
+`.ci/run` installs what is missing and calls `make check`. The last clean-clone run (commit 5b2039b, empty HOME,
+2026-12-21, on an otherwise idle 8-core machine) took 39.6 minutes and 283 core-minutes of CPU by `/usr/bin/time`
+(16829 s user, 126 s system), nearly all of it in ngspice. Its benches and circuits are those of commit 61f5c2b,
+whose clean-clone run on 2026-12-21 took 32.2 minutes and 225 core-minutes (13376 s user, 100 s system), and the
+run of e7899f8 between them took 302 core-minutes. The cause of that spread was not traced. Every reading misses
+the plan's budget of 100 core-minutes, which stays in signoff/pending with its attempts (Design notes, Simulation
+cost). On a 2-core machine the CPU time alone would be 112 to 151 minutes over these three readings, and 141 at
+the last one, so CI on such a machine can run past the 120 minutes that it allows. The benches run somewhat faster two at a time than eight at
 a time, which was not measured here.
